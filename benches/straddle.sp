@@ -1,0 +1,74 @@
+Icentra straddle, pixels k and k+1 at 10 nA each, k from 1 to 15
+.include cells/core.spice
+.include cells/centroid.spice
+
+* SUPPLY AND REFERENCES
+vdd vdd 0 {vdd}
+vfirst first 0 0.250
+rfirst first vb_first 100
+vlast last 0 0.475
+rlast last vb_last 100
+ibias 0 ibias 1u
+rbias ibias 0 100meg
+
+* TRIM AT MID-SCALE
+vhigh high 0 {vdd}
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 0 1k
+rtrim3 trim3 0 1k
+rtrim4 trim4 high 1k
+
+* CHANNEL
+xdut ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 vb_first vb_last vc trim0 trim1 trim2 trim3 trim4 ibias vdd 0 centroid
+cload vc 0 1p
+
+* PHOTODIODES
+iph1 ph1 0 pwl(0 10n 149u 10n 150u 0)
+cph1 ph1 0 200f
+iph2 ph2 0 pwl(0 10n 299u 10n 300u 0)
+cph2 ph2 0 200f
+iph3 ph3 0 pwl(0 0 149u 0 150u 10n 449u 10n 450u 0)
+cph3 ph3 0 200f
+iph4 ph4 0 pwl(0 0 299u 0 300u 10n 599u 10n 600u 0)
+cph4 ph4 0 200f
+iph5 ph5 0 pwl(0 0 449u 0 450u 10n 749u 10n 750u 0)
+cph5 ph5 0 200f
+iph6 ph6 0 pwl(0 0 599u 0 600u 10n 899u 10n 900u 0)
+cph6 ph6 0 200f
+iph7 ph7 0 pwl(0 0 749u 0 750u 10n 1049u 10n 1050u 0)
+cph7 ph7 0 200f
+iph8 ph8 0 pwl(0 0 899u 0 900u 10n 1199u 10n 1200u 0)
+cph8 ph8 0 200f
+iph9 ph9 0 pwl(0 0 1049u 0 1050u 10n 1349u 10n 1350u 0)
+cph9 ph9 0 200f
+iph10 ph10 0 pwl(0 0 1199u 0 1200u 10n 1499u 10n 1500u 0)
+cph10 ph10 0 200f
+iph11 ph11 0 pwl(0 0 1349u 0 1350u 10n 1649u 10n 1650u 0)
+cph11 ph11 0 200f
+iph12 ph12 0 pwl(0 0 1499u 0 1500u 10n 1799u 10n 1800u 0)
+cph12 ph12 0 200f
+iph13 ph13 0 pwl(0 0 1649u 0 1650u 10n 1949u 10n 1950u 0)
+cph13 ph13 0 200f
+iph14 ph14 0 pwl(0 0 1799u 0 1800u 10n 2099u 10n 2100u 0)
+cph14 ph14 0 200f
+iph15 ph15 0 pwl(0 0 1949u 0 1950u 10n)
+cph15 ph15 0 200f
+iph16 ph16 0 pwl(0 0 2099u 0 2100u 10n)
+cph16 ph16 0 200f
+
+.control
+set num_threads=1
+save v(vc)
+tran 0.5u 2250u
+echo "centroid_ends vb_first=2.50000e-01 vb_last=4.75000e-01"
+let k = 1
+while k <= 15
+  let tk = k*150u - 2u
+  meas tran vck find v(vc) at=$&tk
+  let kn = k + 1
+  echo "centroid_step $&k vc=$&vck lit=$&k:1.00000e-08,$&kn:1.00000e-08"
+  let k = k + 1
+end
+.endc
+.end
