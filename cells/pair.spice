@@ -6,11 +6,12 @@ xmb vc vc sb tail sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=2
 
 * DIFFUSERS
 * Each source reaches the tail through one diffuser gated by the tap and one by vc, so the
-* degeneration follows the pair's common mode along the ladder. Total strength equals the input's.
-xda1 sa tap tail tail sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ W/L 10, half the input's
-xda2 sa vc tail tail sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ W/L 10, half the input's
-xdb1 sb tap tail tail sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ W/L 10, half the input's
-xdb2 sb vc tail tail sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ W/L 10, half the input's
+* degeneration follows the pair's common mode along the ladder. Total strength equals the input's,
+* the smallest worst two-spot error over the corners on the pair's own transfer curves.
+xda1 sa tap tail tail sky130_fd_pr__pfet_01v8 w=2.5 l=0.25 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ W/L 10, half the input's, set by tools/diffuser_sweep.py
+xda2 sa vc tail tail sky130_fd_pr__pfet_01v8 w=2.5 l=0.25 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ W/L 10, half the input's, set by tools/diffuser_sweep.py
+xdb1 sb tap tail tail sky130_fd_pr__pfet_01v8 w=2.5 l=0.25 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ W/L 10, half the input's, set by tools/diffuser_sweep.py
+xdb2 sb vc tail tail sky130_fd_pr__pfet_01v8 w=2.5 l=0.25 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ W/L 10, half the input's, set by tools/diffuser_sweep.py
 
 * WIRING
 cw_tail tail 0 20f  $ wire and n-well estimate, about 150 um2 of well
