@@ -68,6 +68,7 @@ while k <= 16
   let tk = k*150u - 2u
   meas tran vck find v(vc) at=$&tk
   echo "centroid_step $&k vc=$&vck lit=$&k:1.00000e-08"
+  echo "vc_$&k = $&vck"
   let k = k + 1
 end
 .endc
