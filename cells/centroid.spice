@@ -22,7 +22,7 @@ xtia15 ph15 tail15 vref nbias ncas vdd vss tia
 xtia16 ph16 tail16 vref nbias ncas vdd vss tia
 
 * CORE
-xcore tail1 tail2 tail3 tail4 tail5 tail6 tail7 tail8 tail9 tail10 tail11 tail12 tail13 tail14 tail15 tail16 vb_first vb_last vc ndiode vss core
+xcore tail1 tail2 tail3 tail4 tail5 tail6 tail7 tail8 tail9 tail10 tail11 tail12 tail13 tail14 tail15 tail16 vb_first vb_last vc vc ndiode vss core
 
 * TRIM
 xdac ndiode vc trim0 trim1 trim2 trim3 trim4 vss trim_dac

@@ -22,7 +22,7 @@ from icentra.geometry import PITCH_V, VB_FIRST_V  # noqa: E402
 
 LIBRARY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
 CORNERS = {"tt": ("tt", 27, 1.8), "ss_cold": ("ss", 0, 1.71), "ff_hot": ("ff", 70, 1.89)}
-RATIOS = [0.25, 0.5, 1.0, 1.5, 2.0, 4.0, 20.0]
+RATIOS = [0.5, 1.0, 1.25, 1.5, 1.75, 2.0, 3.0, 20.0]
 COPY_RATIO = 2
 FIXED_NA = 70
 STEPPED_NA = range(10, 100, 10)

@@ -1,0 +1,91 @@
+* Centroid channel under uniform light with a static trim code
+* python3 -m icentra.trim_bench rewrites the four includes, the first .param line and the
+* delvto probe before each run, because the deck runs in its own folder.
+.include header.spice
+.include netlist.spice
+.include cells/core.spice
+.include cells/centroid.spice
+
+.option reltol=1e-6
+.param iph=10n code=16 vb_first_v=0.250 vb_last_v=0.475
+
+* TRIM BITS
+.param bit0={floor(code/1)-2*floor(code/2)}
+.param bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)}
+.param bit3={floor(code/8)-2*floor(code/16)}
+.param bit4={floor(code/16)-2*floor(code/32)}
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+ibias 0 ibias 1u
+rbias ibias 0 100meg
+
+* LADDER ENDS
+vfirst first 0 {vb_first_v}
+rfirst first vb_first 100
+vlast last 0 {vb_last_v}
+rlast last vb_last 100
+
+* TRIM CODE
+vtrim0 drive0 0 {vdd*bit0}
+rtrim0 drive0 trim0 1k
+vtrim1 drive1 0 {vdd*bit1}
+rtrim1 drive1 trim1 1k
+vtrim2 drive2 0 {vdd*bit2}
+rtrim2 drive2 trim2 1k
+vtrim3 drive3 0 {vdd*bit3}
+rtrim3 drive3 trim3 1k
+vtrim4 drive4 0 {vdd*bit4}
+rtrim4 drive4 trim4 1k
+
+* PHOTODIODES
+iph1 ph1 0 {iph}
+cph1 ph1 0 200f
+iph2 ph2 0 {iph}
+cph2 ph2 0 200f
+iph3 ph3 0 {iph}
+cph3 ph3 0 200f
+iph4 ph4 0 {iph}
+cph4 ph4 0 200f
+iph5 ph5 0 {iph}
+cph5 ph5 0 200f
+iph6 ph6 0 {iph}
+cph6 ph6 0 200f
+iph7 ph7 0 {iph}
+cph7 ph7 0 200f
+iph8 ph8 0 {iph}
+cph8 ph8 0 200f
+iph9 ph9 0 {iph}
+cph9 ph9 0 200f
+iph10 ph10 0 {iph}
+cph10 ph10 0 200f
+iph11 ph11 0 {iph}
+cph11 ph11 0 200f
+iph12 ph12 0 {iph}
+cph12 ph12 0 200f
+iph13 ph13 0 {iph}
+cph13 ph13 0 200f
+iph14 ph14 0 {iph}
+cph14 ph14 0 200f
+iph15 ph15 0 {iph}
+cph15 ph15 0 200f
+iph16 ph16 0 {iph}
+cph16 ph16 0 200f
+
+* CHANNEL
+xdut ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 vb_first vb_last vc trim0 trim1 trim2 trim3 trim4 ibias vdd 0 centroid
+cload vc 0 1p
+
+.control
+set num_threads=1
+set numdgt=12
+op
+let delvto = @m.xdut.xcore.xsum.xm4.msky130_fd_pr__nfet_01v8[delvto]
+print vc
+print vb_first
+print vb_last
+print delvto
+.endc
+
+.end

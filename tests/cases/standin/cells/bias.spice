@@ -1,0 +1,3 @@
+.subckt bias ibias vref nbias ncas vdd vss
+runused ibias vss 1g
+.ends bias

@@ -1,0 +1,10 @@
+.subckt summer ndiode vc vss
+
+* MATCHED DIODES
+* The Vgs difference of xm3 and xm4 moves vc by half its value, so vc follows the mismatch draw.
+xm3 ndiode ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4 out out vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+i3 vss ndiode 1u
+i4 vss out 1u
+gmismatch vss vc out ndiode 50u
+.ends summer
