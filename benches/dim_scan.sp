@@ -24,47 +24,47 @@ xdut ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 vb_f
 cload vc 0 1p
 
 * PHOTODIODES
-iph1 ph1 0 pwl(0 1n 799u 1n 800u 0)
+iph1 ph1 0 pwl(0 1n 1999u 1n 2000u 0)
 cph1 ph1 0 200f
-iph2 ph2 0 pulse(0 1n 800u 1u 1u 799u 1)
+iph2 ph2 0 pulse(0 1n 2000u 1u 1u 1999u 1)
 cph2 ph2 0 200f
-iph3 ph3 0 pulse(0 1n 1600u 1u 1u 799u 1)
+iph3 ph3 0 pulse(0 1n 4000u 1u 1u 1999u 1)
 cph3 ph3 0 200f
-iph4 ph4 0 pulse(0 1n 2400u 1u 1u 799u 1)
+iph4 ph4 0 pulse(0 1n 6000u 1u 1u 1999u 1)
 cph4 ph4 0 200f
-iph5 ph5 0 pulse(0 1n 3200u 1u 1u 799u 1)
+iph5 ph5 0 pulse(0 1n 8000u 1u 1u 1999u 1)
 cph5 ph5 0 200f
-iph6 ph6 0 pulse(0 1n 4000u 1u 1u 799u 1)
+iph6 ph6 0 pulse(0 1n 10000u 1u 1u 1999u 1)
 cph6 ph6 0 200f
-iph7 ph7 0 pulse(0 1n 4800u 1u 1u 799u 1)
+iph7 ph7 0 pulse(0 1n 12000u 1u 1u 1999u 1)
 cph7 ph7 0 200f
-iph8 ph8 0 pulse(0 1n 5600u 1u 1u 799u 1)
+iph8 ph8 0 pulse(0 1n 14000u 1u 1u 1999u 1)
 cph8 ph8 0 200f
-iph9 ph9 0 pulse(0 1n 6400u 1u 1u 799u 1)
+iph9 ph9 0 pulse(0 1n 16000u 1u 1u 1999u 1)
 cph9 ph9 0 200f
-iph10 ph10 0 pulse(0 1n 7200u 1u 1u 799u 1)
+iph10 ph10 0 pulse(0 1n 18000u 1u 1u 1999u 1)
 cph10 ph10 0 200f
-iph11 ph11 0 pulse(0 1n 8000u 1u 1u 799u 1)
+iph11 ph11 0 pulse(0 1n 20000u 1u 1u 1999u 1)
 cph11 ph11 0 200f
-iph12 ph12 0 pulse(0 1n 8800u 1u 1u 799u 1)
+iph12 ph12 0 pulse(0 1n 22000u 1u 1u 1999u 1)
 cph12 ph12 0 200f
-iph13 ph13 0 pulse(0 1n 9600u 1u 1u 799u 1)
+iph13 ph13 0 pulse(0 1n 24000u 1u 1u 1999u 1)
 cph13 ph13 0 200f
-iph14 ph14 0 pulse(0 1n 10400u 1u 1u 799u 1)
+iph14 ph14 0 pulse(0 1n 26000u 1u 1u 1999u 1)
 cph14 ph14 0 200f
-iph15 ph15 0 pulse(0 1n 11200u 1u 1u 799u 1)
+iph15 ph15 0 pulse(0 1n 28000u 1u 1u 1999u 1)
 cph15 ph15 0 200f
-iph16 ph16 0 pulse(0 1n 12000u 1u 1u 799u 1)
+iph16 ph16 0 pulse(0 1n 30000u 1u 1u 1999u 1)
 cph16 ph16 0 200f
 
 .control
 set num_threads=1
 save v(vc)
-tran 2u 12800u
+tran 4u 32000u
 echo "centroid_ends vb_first=2.50000e-01 vb_last=4.75000e-01"
 let k = 1
 while k <= 16
-  let tk = k*800u - 2u
+  let tk = k*2000u - 4u
   meas tran vck find v(vc) at=$&tk
   echo "centroid_step $&k vc=$&vck lit=$&k:1.00000e-09"
   let k = k + 1

@@ -6,7 +6,7 @@
 .include cells/core.spice
 .include cells/centroid.spice
 
-.option reltol=1e-6
+.option reltol=1e-5
 .param iph=10n code=16 vb_first_v=0.250 vb_last_v=0.475
 
 * TRIM BITS

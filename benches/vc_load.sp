@@ -65,11 +65,12 @@ set num_threads=1
 save v(vc)
 op
 let unloaded = v(vc)
+set unloaded_plot = $curplot
 alter iload dc = 10p
 op
 let loaded = v(vc)
-let shift_px = abs(unloaded - loaded)/0.015
-let rout_mohm = (unloaded - loaded)/10e-12/1e6
+let shift_px = abs({$unloaded_plot}.unloaded - loaded)/0.015
+let rout_mohm = ({$unloaded_plot}.unloaded - loaded)/10e-12/1e6
 echo "shift_px = $&shift_px"
 echo "rout_mohm = $&rout_mohm"
 .endc

@@ -60,7 +60,7 @@ def run_curves(corner, ratio, workdir):
     lines = [f"pair transfer at {corner}, diffuser ratio {ratio}",
              f".lib {LIBRARY} {process}", f".temp {temp}", pair,
              "itail 0 tail 20n", "vtap tap 0 0.3", f"vnd nd 0 {NDIODE_V}", "vvc vc 0 0.36",
-             "x1 tail tap vc nd pair", ".control", "set num_threads=1"]
+             "x1 tail tap vc nd vc pair", ".control", "set num_threads=1"]
     for pixel in (4, 12):
         for current in currents:
             name = f"p{pixel}_{current}"
@@ -148,13 +148,14 @@ def plot(results, curves_tt, best, path):
     for corner in CORNERS:
         right.plot(RATIOS, [abs(results[(corner, r)]) for r in RATIOS], marker="o", label=corner)
     right.axvline(best, color="grey", linestyle=":")
+    right.set_xscale("log")
     right.set_xlabel("total diffuser strength / input strength")
     right.set_ylabel("worst two-spot error (px)")
     right.set_title("Two-spot error from the curves")
     right.legend(fontsize=7)
     right.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(path, dpi=90)
+    figure.savefig(path, dpi=80)
 
 
 def main():
