@@ -1,7 +1,7 @@
 .subckt ladder tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vss
 
 * SEGMENTS
-xr1 tap1 tap2 vss sky130_fd_pr__res_high_po w=1 l=20  $ W 1 um halves the mismatch of a minimum bar; 20 um gives about 6.6 kohm
+xr1 tap1 tap2 vss sky130_fd_pr__res_high_po w=1 l=20  $ W 1 um halves the mismatch of a minimum bar; 20 um gives about 7 kohm, 2.2 uA from the bench
 xr2 tap2 tap3 vss sky130_fd_pr__res_high_po w=1 l=20  $ equal segment
 xr3 tap3 tap4 vss sky130_fd_pr__res_high_po w=1 l=20  $ equal segment
 xr4 tap4 tap5 vss sky130_fd_pr__res_high_po w=1 l=20  $ equal segment

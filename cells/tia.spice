@@ -4,30 +4,20 @@
 * The load is a diode in the same PMOS as M5, so the stage current follows iph (about
 * 8 iph) and its output pole follows gm5. M1's drain goes straight to vdd, because
 * only the M2 side needs a load.
-* gm/id near 22 at 1 uA; 4 um2 keeps the gate on ph to a few fF
-xm1 vdd ph src vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* matched to M1
-xm2 gate vref src vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* W/L 8 against M5's 1, so M2 stays under the 2 uA tail at 100 nA
-xm4 gate gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm1 vdd ph src vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gm/id near 22 at 1 uA; 4 um2 keeps the gate on ph to a few fF
+xm2 gate vref src vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matched to M1
+xm4 gate gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ W/L 8 against M5's 1, so M2 stays under the 2 uA tail at 100 nA
 
 * TAIL
-* cascode, twice the bias reference cascode
-xm7 src ncas nt vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 2 uA source, twice the bias reference
-xm8 nt nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm7 src ncas nt vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ cascode, twice the bias reference cascode
+xm8 nt nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2 uA source, twice the bias reference
 
 * OUTPUT AND COPY
-* 9 um2 for the copy-ratio budget; gm/id near 20, weak inversion up to 100 nA
-xm5 ph gate vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* M6 half, sized as M5; L 3 for low CLM down to 0.16 V of VSD
-xm6a tail gate vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* M6 half, a separate instance so that its mismatch is drawn on its own
-xm6b tail gate vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm5 ph gate vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 9 um2 for the copy-ratio budget; gm/id near 20, weak inversion up to 100 nA
+xm6a tail gate vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ M6 half, sized as M5; L 3 for low CLM down to 0.16 V of VSD
+xm6b tail gate vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ M6 half, a separate instance so that its mismatch is drawn on its own
 
-* wire estimate
-cwgate gate vss 5f
-* wire estimate
-cwph ph vss 10f
+cwgate gate vss 5f  $ wire estimate
+cwph ph vss 10f  $ wire estimate
 
 .ends tia

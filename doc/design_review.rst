@@ -91,6 +91,9 @@ Second review
        output device is saturated, so vC settles about 1 px low.
      - blocks
      - Summer at W/L 3 (17.25/5.75). At 1 nA and ff_hot the diode sits at 0.18 V, six UT.
+       The case held for the plan, though smaller than estimated: with W/L 30 the diode sits
+       at 92 mV and one 1 nA spot on pixel 16 reads 0.12 px lower (operating point at ff_hot
+       on a scratch copy of the dim_scan deck).
      - ``dim_spot_position``: one 1 nA spot stepped across the pixels, judged on absolute
        position at every corner
    * - vc has a megohm output, with no DC load limit

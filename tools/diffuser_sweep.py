@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Choose the pair's diffuser strength from its transfer curves on transistors.
-
-The pair cell is simulated alone with an ideal tail current, once with its tap on
-pixel 4 and once on pixel 12, for several diffuser strengths at the three corners.
-The two-spot case (70 nA on pixel 4, 10 to 90 nA on pixel 12) is then solved from
-those curves, and the strength with the smallest worst error over the corners wins.
-"""
+"""Pair diffuser strength from the pair's transfer curves and the two-spot case."""
 
 import argparse
 import os
