@@ -52,7 +52,8 @@ stretch of 50 kHz is missed at every corner (35.5 kHz at ff_hot), and the stretc
 untrimmed offset is met (0.35 px at three sigma). As a cross-check of `tia_loop`, the closed-loop
 step of one TIA from 90 nA to 100 nA at tt (`make tia_step`, signoff sim on the schematic) has
 no overshoot and settles to 1 % in 703 ns, which bounds the equivalent phase margin at 76
-degrees or more against the 83 degrees that `tia_loop` reads at 100 nA.
+degrees or more against the 83 degrees that `tia_loop` reads at 100 nA and tt in the same
+signoff run.
 
 ## Ports
 
@@ -71,7 +72,7 @@ draws at most 10 pA. That load moves a 1 nA spot by at most 0.05 px (`vc_load_sh
 
 ## Operation
 
-The photodiode node is held near vref (1.05 V at tt) by a first stage whose diode load tracks
+The photodiode node is held near vref by a first stage whose diode load tracks
 M5, so its gain stays below 2 and its output pole follows the photocurrent. M6 copies twice the
 photocurrent into the pair's tail. The pair's diffusers have 1.5 times the input's strength,
 chosen by `tools/diffuser_sweep.py` for the smallest worst two-spot error over the corners
