@@ -5,7 +5,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEED     ?= 7
 CORNER   ?= tt
 
-.PHONY: typical trim test pytest signoff pending gmid diffuser tia_step bench
+.PHONY: typical trim test pytest signoff pending gmid diffuser tia_step bench layout
 
 # one spot stepped across the sixteen pixels at typical
 typical:
@@ -18,6 +18,11 @@ trim:
 # one bench at one corner while designing, e.g. make bench BENCH=two_spot CORNER=ss_cold
 bench:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# core drawn into build/layout, then Magic DRC, extraction and netgen LVS through signoff
+layout:
+	$(PYTHON) layout/core.py build/layout/core.gds
+	$(SIGNOFF) run signoff/core.toml --only drc,lvs,pex
 
 test: pytest signoff pending
 

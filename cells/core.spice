@@ -25,8 +25,4 @@ xpair16 tail16 vb_last vc ndiode vcd pair
 
 * SUMMER
 xsum ndiode vcd vss summer
-
-* WIRING
-cw_vcd vcd vss 30f  $ wire estimate, drain bus along sixteen pairs
-cw_vc vc vss 30f    $ wire estimate, gate bus along sixteen pairs
 .ends core

@@ -13,7 +13,4 @@ xda1 sa tap tail tail sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=1
 xda2 sa vc tail tail sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58   $ W/L 15
 xdb1 sb tap tail tail sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ W/L 15
 xdb2 sb vc tail tail sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58   $ W/L 15
-
-* WIRING
-cw_tail tail 0 20f  $ wire and n-well estimate, about 150 um2 of well
 .ends pair

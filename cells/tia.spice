@@ -14,8 +14,10 @@ xm8 nt nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 
 * OUTPUT AND COPY
 xm5 ph gate vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 9 um2 for the copy-ratio budget; gm/id near 20, weak inversion up to 100 nA
-xm6a tail gate vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ M6 half, sized as M5; L 3 for low CLM down to 0.16 V of VSD
-xm6b tail gate vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ M6 half, a separate instance so that its mismatch is drawn on its own
+xm6a tail gate vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ M6 quarter, sized as M5; m = 4 sets the vc pole gm for the 50 kHz stretch
+xm6b tail gate vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ M6 quarter, a separate instance so that its mismatch is drawn on its own
+xm6c tail gate vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ M6 quarter
+xm6d tail gate vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ M6 quarter
 
 cwgate gate vss 5f  $ wire estimate
 cwph ph vss 10f  $ wire estimate

@@ -17,11 +17,22 @@ from icentra.geometry import PITCH_V, VB_FIRST_V  # noqa: E402
 LIBRARY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
 CORNERS = {"tt": ("tt", 27, 1.8), "ss_cold": ("ss", 0, 1.71), "ff_hot": ("ff", 70, 1.89)}
 RATIOS = [0.5, 1.0, 1.25, 1.5, 1.75, 2.0, 3.0, 20.0]
-COPY_RATIO = 2
 FIXED_NA = 70
 STEPPED_NA = range(10, 100, 10)
 VC_SWEEP = (0.20, 0.55, 0.0025)
 NDIODE_V = 0.45
+
+
+def copy_ratio():
+    """M6 instances per M5 in the TIA cell, each sized as M5."""
+    text = open(os.path.join(ROOT, "cells/tia.spice")).read()
+    copies = re.findall(r"^xm6\w* ", text, re.M)
+    if not copies or not re.search(r"^xm5 ", text, re.M):
+        sys.exit("diffuser_sweep: no M5 or M6 in cells/tia.spice")
+    return len(copies)
+
+
+COPY_RATIO = copy_ratio()
 
 
 def tap_voltage(pixel):
@@ -53,7 +64,7 @@ def run_curves(corner, ratio, workdir):
     start, stop, step = VC_SWEEP
     lines = [f"pair transfer at {corner}, diffuser ratio {ratio}",
              f".lib {LIBRARY} {process}", f".temp {temp}", pair,
-             "itail 0 tail 20n", "vtap tap 0 0.3", f"vnd nd 0 {NDIODE_V}", "vvc vc 0 0.36",
+             f"itail 0 tail {COPY_RATIO * 10}n", "vtap tap 0 0.3", f"vnd nd 0 {NDIODE_V}", "vvc vc 0 0.36",
              "x1 tail tap vc nd vc pair", ".control", "set num_threads=1"]
     for pixel in (4, 12):
         for current in currents:
@@ -136,7 +147,7 @@ def plot(results, curves_tt, best, path):
         left.plot(deltas, ys, label=f"{ratio:g}", linewidth=2.2 if ratio == best else 1)
     left.set_xlabel("vC - tap (mV)")
     left.set_ylabel("(IA - IB) / (IA + IB)")
-    left.set_title("Pair transfer, tt, 20 nA tail")
+    left.set_title(f"Pair transfer, tt, {COPY_RATIO * 10} nA tail")
     left.legend(title="diffuser / input", fontsize=7)
     left.grid(alpha=0.3)
     for corner in CORNERS:
