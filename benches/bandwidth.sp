@@ -1,5 +1,5 @@
-Icentra bandwidth, pixels 5 and 12 at 11.6 nA with 3.1 nA in antiphase
-.include cells/core.spice
+Icentra bandwidth, pixels 5 and 12 lit in antiphase
+.param idc=11.6n iac=3.1n
 .include cells/centroid.spice
 
 * SUPPLY AND REFERENCES
@@ -32,7 +32,7 @@ iph3 ph3 0 dc 0
 cph3 ph3 0 200f
 iph4 ph4 0 dc 0
 cph4 ph4 0 200f
-iph5 ph5 0 dc 11.6n ac 3.1n
+iph5 ph5 0 dc {idc} ac {iac}
 cph5 ph5 0 200f
 iph6 ph6 0 dc 0
 cph6 ph6 0 200f
@@ -46,7 +46,7 @@ iph10 ph10 0 dc 0
 cph10 ph10 0 200f
 iph11 ph11 0 dc 0
 cph11 ph11 0 200f
-iph12 ph12 0 dc 11.6n ac 3.1n 180
+iph12 ph12 0 dc {idc} ac {iac} 180
 cph12 ph12 0 200f
 iph13 ph13 0 dc 0
 cph13 ph13 0 200f

@@ -1,5 +1,4 @@
 Icentra dim spot, one 1 nA spot stepped across the sixteen pixels
-.include cells/core.spice
 .include cells/centroid.spice
 
 * SUPPLY AND REFERENCES

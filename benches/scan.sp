@@ -1,6 +1,5 @@
 Icentra scan, one 10 nA spot stepped across the sixteen pixels
 .param tstep=150u
-.include cells/core.spice
 .include cells/centroid.spice
 
 * SUPPLY AND REFERENCES

@@ -1,5 +1,4 @@
 Icentra straddle, pixels k and k+1 at 10 nA each, k from 1 to 15
-.include cells/core.spice
 .include cells/centroid.spice
 
 * SUPPLY AND REFERENCES

@@ -1,5 +1,4 @@
 Icentra supply current, every pixel at 10 nA
-.include cells/core.spice
 .include cells/centroid.spice
 
 * SUPPLY AND REFERENCES

@@ -1,5 +1,4 @@
 Icentra two spots, 70 nA on pixel 4 and 10 to 90 nA on pixel 12
-.include cells/core.spice
 .include cells/centroid.spice
 
 * SUPPLY AND REFERENCES

@@ -1,9 +1,8 @@
 * Centroid channel under uniform light with a static trim code
-* python3 -m icentra.trim_bench rewrites the four includes, the first .param line and the
+* python3 -m icentra.trim_bench rewrites the three includes, the first .param line and the
 * delvto probe before each run, because the deck runs in its own folder.
 .include header.spice
 .include netlist.spice
-.include cells/core.spice
 .include cells/centroid.spice
 
 .option reltol=1e-5
@@ -81,7 +80,7 @@ cload vc 0 1p
 set num_threads=1
 set numdgt=12
 op
-let delvto = @m.xdut.xcore.xsum.xm4.msky130_fd_pr__nfet_01v8[delvto]
+let delvto = @m.xdut.xtia1.xm5.msky130_fd_pr__pfet_01v8[delvto]
 print vc
 print vb_first
 print vb_last

@@ -1,5 +1,4 @@
 Icentra vc DC load, a 10 pA sink on vc under one 1 nA spot on pixel 8
-.include cells/core.spice
 .include cells/centroid.spice
 
 * SUPPLY AND REFERENCES

@@ -1,5 +1,4 @@
 Icentra centroid loop gain at vC, uniform light
-.include cells/core.spice
 .param iph=10n
 
 * SUPPLY AND REFERENCES

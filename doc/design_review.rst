@@ -54,9 +54,10 @@ First review
      - With only leaf blocks listed, the straddle row stays on the schematic and no
        configuration runs DRC or LVS.
      - blocks
-     - Not built yet. The core will be listed with its layout in place of pair, ladder and
-       summer, with its own analog configuration.
-     - ``drawn_core`` in ``signoff/pending``
+     - The core is drawn (``layout/core.py``) and listed with its layout in place of pair,
+       ladder and summer, and has its own analog configuration.
+     - ``drc``, ``lvs`` and ``core_straddle_linearity`` in ``signoff/core.toml``;
+       ``straddle_linearity`` on the extracted core in ``signoff/icentra.toml``
    * - Trim step too coarse for the DAC's mid-scale error
      - LSB of 0.08 px against a 0.06 px limit with a DNL of 0.35 LSB at the 15 to 16 step.
      - costs margin
@@ -71,8 +72,8 @@ First review
    * - CI time with planted faults
      - A fault aimed at ``held_trim_offset`` reruns 60 trim runs.
      - minor
-     - Planted circuit faults will aim at short rows.
-     - ``faults`` in ``signoff/pending`` until the faults are planted
+     - Planted circuit faults aim at short rows. The TIA fault fails ``tia_phase_margin``.
+     - ``faults`` in both configurations
 
 Second review
 -------------
@@ -104,3 +105,69 @@ Second review
        any ADC read it through a buffer that meets that limit.
      - ``vc_load_shift``: 10 pA on vc under one 1 nA spot, every corner; the port table of
        the README
+
+Review of the first landing
+---------------------------
+
+The landed channel was run in a clean clone and read as netlists and waveforms, and the next
+plan (copy ratio 4, the drawn core, the model) was read by a reviewer who had no part in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 10 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A dark photodiode node rests at vdd
+     - scan at tt, a 10 nA spot hopping pixels: the new node must fall about 0.7 V before its
+       mirror conducts, and vC dips 2.4 px for about 25 us. No row sees it.
+     - costs tracking
+     - Not built yet. The step responses from dark and the pixel hop get a bench of their own
+       and go in the datasheet, with one recorded attempt at a dark clamp.
+     - not built yet (``model`` and ``datasheet`` in ``signoff/pending``)
+   * - Bandwidth set by the copy ratio against the 1 pF load
+     - bandwidth at ff_hot: 35.5 kHz with m = 2 against 55 to 61 kHz in the reference paper at
+       the same 11.6 nA.
+     - costs the stretch
+     - m = 4, M6 as four separate 3/3 instances. Diffusers swept again at the new tail
+       current, where 1.5 times the input's strength stays the best.
+     - ``bandwidth_stretch`` at every corner; project row ``bandwidth_low_light`` (2.2 nA,
+       at least 8.6 kHz)
+   * - The core's schematic can't be read once pair, ladder and summer leave the list
+     - With ``cells/{cell}.spice`` alone the core finds no ladder, and LVS refuses the wire
+       capacitors ``cw_vc`` and ``cw_vcd``.
+     - blocks rows
+     - The core has its own ``[[cell]]`` entry whose schematic lists core, pair, ladder and
+       summer, and every wire-load capacitor under the core is gone.
+     - ``lvs`` and ``spec`` in ``signoff/core.toml`` and ``signoff/icentra.toml``
+   * - The trim bench is wired to the schematic core
+     - The trim deck includes ``cells/core.spice`` and probes the summer's ``xm4``, which the
+       flat extracted core renumbers, so all 60 trim runs fail.
+     - blocks two rows
+     - The trim deck includes only ``cells/centroid.spice``, the bench lists bias, tia, core and
+       trim_dac, and the mismatch check probes the first TIA's M5.
+     - ``trimmed_offset`` and ``held_trim_offset`` on the extracted core;
+       ``tests/test_trim_bench.py``
+   * - The model's pair split depends on its tail current
+     - two_spot at ss_cold with m = 4: the pfet leaves weak inversion at a few nA a square, and a
+       split fitted at one tail current loses the term that cancels the shape error.
+     - blocks the model row
+     - Not built yet. The split will be fitted against vC minus the tap and the tail current,
+       at each pixel's own tap.
+     - not built yet (``model`` in ``signoff/pending``)
+   * - The model's block fits have no pair or summer once the core is drawn
+     - The extracted netlist holds one flat core, so a fit deck that instantiates pair or
+       summer stops.
+     - blocks the model row
+     - Not built yet. The fits will go through the core's ports with ndiode and vcd held by
+       sources.
+     - not built yet (``model`` in ``signoff/pending``)
+   * - A circuit fault can't fail a gap that the model refits
+     - Diffusers drawn 2.5/0.5 instead of 7.5/0.5: the refitted model follows the transistors
+       and nothing fails.
+     - blocks the faults check
+     - Not built yet. The model bench will print its own fitted figures, held by project rows.
+     - not built yet (``fault_circuit_model`` in ``signoff/pending``)

@@ -25,7 +25,7 @@ def project(tmp_path):
     shutil.copy(ROOT / "benches" / "uniform.sp", root / "benches")
     shutil.copytree(STANDIN, root / "cells")
     netlist = tmp_path / "netlist.spice"
-    netlist.write_text("".join((STANDIN / f"{cell}.spice").read_text() for cell in trim_bench.LEAF_CELLS))
+    netlist.write_text("".join((STANDIN / f"{cell}.spice").read_text() for cell in trim_bench.SCHEMATIC_CELLS))
     header = tmp_path / "header.spice"
     header.write_text(corner_header())
     env = {"SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),

@@ -43,4 +43,7 @@ rvdd vdd vss 1meg
 * CORE AND TRIM
 xcore tail1 tail2 tail3 tail4 tail5 tail6 tail7 tail8 tail9 tail10 tail11 tail12 tail13 tail14 tail15 tail16 vb_first vb_last vc ndiode vss core
 xdac ndiode vc trim0 trim1 trim2 trim3 trim4 vss trim_dac
+
+* FIRST MIRROR
+xtia1 ph1 vss ref ref ref vdd vss tia
 .ends centroid
