@@ -13,7 +13,6 @@ from icentra.trim import CODE_NEUTRAL, TrimResult, search
 
 DECK = Path("benches/uniform.sp")
 CELL_INCLUDES = ("cells/centroid.spice",)
-LEAF_CELLS = ("bias", "tia", "core", "trim_dac")
 
 # Schematic files of a run outside signoff, the core's children included
 SCHEMATIC_CELLS = ("bias", "tia", "core", "pair", "ladder", "summer", "trim_dac")
