@@ -6,7 +6,7 @@ SEED     ?= 7
 CORNER   ?= tt
 CORE_GDS := build/layout/core.gds
 
-.PHONY: typical trim test pytest signoff pending gmid diffuser tia_step bench layout layout_plot crossings
+.PHONY: typical trim test pytest signoff pending gmid diffuser tia_step bench layout layout_plot crossings model records datasheet
 
 # one spot stepped across the sixteen pixels at typical
 typical: $(CORE_GDS)
@@ -27,7 +27,17 @@ $(CORE_GDS): layout/core.py
 layout: $(CORE_GDS)
 	$(SIGNOFF) run signoff/core.toml --only drc,lvs,pex
 
-test: pytest $(CORE_GDS) signoff pending
+# Verilog-A model compiled, then fitted and set against the transistors at every corner
+MODEL_OSDI := build/model/icentra.osdi
+
+$(MODEL_OSDI): model/icentra.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+model: $(MODEL_OSDI) $(CORE_GDS)
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot
+
+test: pytest $(CORE_GDS) $(MODEL_OSDI) signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -88,3 +98,20 @@ crossings:
 	  for bench in tia_loop vc_loop two_spot dim_scan bandwidth trim; do cat $(CROSSINGS_LOG)/$$bench.log; done; \
 	} | tee $(CROSSINGS_LOG)/crossings.txt; \
 	exit $$status
+
+# RECORDS AND DATASHEET
+# The model's long records (doc/records) and doc/datasheet.md come from one whole run of the
+# channel, whose model bench leaves the fitted model of each corner. The run is made only when
+# none is there; after a change of the design, start it again with signoff run (15 minutes).
+RUN_DIR           := build/signoff/icentra
+RECORDS           := $(addprefix doc/records/,two_spot_model.csv two_spot_transistors.csv bandwidth_model.csv trim_codes_model.csv trim_codes_transistors.csv)
+DATASHEET_OPTIONS ?=
+
+$(RUN_DIR)/spec/table.md: | $(CORE_GDS)
+	$(SIGNOFF) run $(CONFIG)
+
+records: | $(RUN_DIR)/spec/table.md
+	$(PYTHON) tools/model_records.py --run $(RUN_DIR)/spec/model --out doc/records
+
+datasheet: $(RECORDS) $(RUN_DIR)/spec/table.md
+	$(PYTHON) tools/datasheet.py --run $(RUN_DIR) $(DATASHEET_OPTIONS)

@@ -19,6 +19,17 @@ xm6b tail gate vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 p
 xm6c tail gate vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ M6 quarter
 xm6d tail gate vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ M6 quarter
 
+* DARK CLAMP
+* Without these, a dark pixel's ph floats up to vdd, and the first light must pull it back
+* by 0.35 to 0.7 V before M5 conducts (up to 150 us at 1 nA). M11 feeds the first-stage
+* output with a few nA, so M4, M5 and M6 are off once M2 carries less than that, and M12
+* holds a dark ph at that level, 20 to 45 mV above its level at 1 nA. Lit, M2 carries
+* 8 iph plus the leaker, and M12 takes under 1 pA from ph.
+xm9 lk nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ leaker reference, about 35 nA from the tail bias
+xm10 lk lk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ leaker mirror diode
+xm11 gate lk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ leaker; L 8 gives 3.5 to 8 nA over the corners, near M2's 8 nA at 1 nA
+xm12 ph ph vref vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ clamp; W 0.5, because the models fail to converge at 0.42/20 at ss_cold
+
 cwgate gate vss 5f  $ wire estimate
 cwph ph vss 10f  $ wire estimate
 

@@ -125,9 +125,12 @@ plan (copy ratio 4, the drawn core, the model) was read by a reviewer who had no
      - scan at tt, a 10 nA spot hopping pixels: the new node must fall about 0.7 V before its
        mirror conducts, and vC dips 2.4 px for about 25 us. No row sees it.
      - costs tracking
-     - Not built yet. The step responses from dark and the pixel hop get a bench of their own
-       and go in the datasheet, with one recorded attempt at a dark clamp.
-     - not built yet (``model`` and ``datasheet`` in ``signoff/pending``)
+     - Benches ``large_step`` (dark to 10 nA and to 1 nA beside a steady spot) and ``spot_hop``
+       print the settling time to 0.1 px and the largest excursion, recorded as goals and shown
+       in the datasheet. The dark clamp (a leaker into the first-stage output and a weak clamp
+       from ph to vref, four devices a TIA) was taken, because it shortens both and costs no row
+       (``doc/dark_clamp.md``).
+     - goals on ``large_step`` and ``spot_hop``; every row that the TIA bears on
    * - Bandwidth set by the copy ratio against the 1 pF load
      - bandwidth at ff_hot: 35.5 kHz with m = 2 against 55 to 61 kHz in the reference paper at
        the same 11.6 nA.
@@ -155,19 +158,24 @@ plan (copy ratio 4, the drawn core, the model) was read by a reviewer who had no
      - two_spot at ss_cold with m = 4: the pfet leaves weak inversion at a few nA a square, and a
        split fitted at one tail current loses the term that cancels the shape error.
      - blocks the model row
-     - Not built yet. The split will be fitted against vC minus the tap and the tail current,
-       at each pixel's own tap.
-     - not built yet (``model`` in ``signoff/pending``)
+     - The split's atanh is a fifth-order polynomial in vC minus the tap whose coefficients are
+       polynomials in the log of the tail current (five tails, 4 nA to 360 nA) plus a term in
+       the tap, fitted over every pixel's own tap.
+     - ``model_agreement`` at every corner
    * - The model's block fits have no pair or summer once the core is drawn
      - The extracted netlist holds one flat core, so a fit deck that instantiates pair or
        summer stops.
      - blocks the model row
-     - Not built yet. The fits will go through the core's ports with ndiode and vcd held by
-       sources.
-     - not built yet (``model`` in ``signoff/pending``)
+     - The model bench feeds one tail at a time, holds ndiode and joins vcd to vc with sources,
+       sweeps vc 8 px either side of the tap and reads the split from the ndiode and vcd
+       sources. The summer's ratio comes from the same ports with every tail dark.
+     - ``model_agreement``, ``model_summer_ratio``
    * - A circuit fault can't fail a gap that the model refits
      - Diffusers drawn 2.5/0.5 instead of 7.5/0.5: the refitted model follows the transistors
        and nothing fails.
      - blocks the faults check
-     - Not built yet. The model bench will print its own fitted figures, held by project rows.
-     - not built yet (``fault_circuit_model`` in ``signoff/pending``)
+     - The model bench prints its fitted copy ratio, pair slope and summer ratio and the model's
+       worst two-spot error over separations up to 8 px and ratios 1/9 to 9. Project rows hold
+       the copy ratio, the summer ratio and that error.
+     - ``model_copy_ratio``, ``model_summer_ratio``, ``model_two_spot``; planted fault
+       ``tia_m6_three_units`` (M6 as three units) fails ``model_copy_ratio``

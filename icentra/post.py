@@ -137,29 +137,37 @@ BENCHES = {
 }
 
 
-def main(argv: list[str] | None = None) -> int:
+def run_post(module: str, benches, figures_of, errors, argv: list[str] | None = None) -> int:
+    """Entry of a post script: one bench name, figures from the run folder in $SIGNOFF_DIR."""
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m icentra.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in benches:
+        print(f"usage: python3 -m {module} {{{'|'.join(benches)}}}", file=sys.stderr)
         return 2
     bench = argv[0]
 
     try:
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
-            raise RunLogError("SIGNOFF_DIR is not set")
-        path = Path(folder) / "run.log"
-        if not path.is_file():
-            raise RunLogError(f"{path} does not exist")
-        log = parse_run_log(path.read_text(errors="replace"))
-        figures = BENCHES[bench](log)
-    except (RunLogError, ValueError) as error:
-        print(f"icentra.post {bench}: {error}", file=sys.stderr)
+            raise errors[0]("SIGNOFF_DIR is not set")
+        figures = figures_of(Path(folder), bench)
+    except (*errors, ValueError) as error:
+        print(f"{module} {bench}: {error}", file=sys.stderr)
         return 1
 
     for name, value in figures:
         print(f"{name} = {value:.6f}")
     return 0
+
+
+def _run_log_figures(folder: Path, bench: str) -> list[tuple[str, float]]:
+    path = folder / "run.log"
+    if not path.is_file():
+        raise RunLogError(f"{path} does not exist")
+    return BENCHES[bench](parse_run_log(path.read_text(errors="replace")))
+
+
+def main(argv: list[str] | None = None) -> int:
+    return run_post("icentra.post", BENCHES, _run_log_figures, (RunLogError,), argv)
 
 
 if __name__ == "__main__":

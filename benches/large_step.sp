@@ -1,0 +1,93 @@
+Icentra large step, pixel 12 lit from dark beside a steady spot on pixel 4
+.param iph=10n edge=100u rise=1u
+.include cells/centroid.spice
+
+* SUPPLY AND REFERENCES
+vdd vdd 0 {vdd}
+vfirst first 0 0.250
+rfirst first vb_first 100
+vlast last 0 0.475
+rlast last vb_last 100
+ibias 0 ibias 1u
+rbias ibias 0 100meg
+
+* TRIM AT MID-SCALE
+vhigh high 0 {vdd}
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 0 1k
+rtrim3 trim3 0 1k
+rtrim4 trim4 high 1k
+
+* CHANNEL
+xdut ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 vb_first vb_last vc trim0 trim1 trim2 trim3 trim4 ibias vdd 0 centroid
+cload vc 0 1p
+
+* PHOTODIODES
+iph1 ph1 0 dc 0
+cph1 ph1 0 200f
+iph2 ph2 0 dc 0
+cph2 ph2 0 200f
+iph3 ph3 0 dc 0
+cph3 ph3 0 200f
+iph4 ph4 0 dc {iph}
+cph4 ph4 0 200f
+iph5 ph5 0 dc 0
+cph5 ph5 0 200f
+iph6 ph6 0 dc 0
+cph6 ph6 0 200f
+iph7 ph7 0 dc 0
+cph7 ph7 0 200f
+iph8 ph8 0 dc 0
+cph8 ph8 0 200f
+iph9 ph9 0 dc 0
+cph9 ph9 0 200f
+iph10 ph10 0 dc 0
+cph10 ph10 0 200f
+iph11 ph11 0 dc 0
+cph11 ph11 0 200f
+iph12 ph12 0 pwl(0 0 {edge} 0 {edge+rise} {iph})
+cph12 ph12 0 200f
+iph13 ph13 0 dc 0
+cph13 ph13 0 200f
+iph14 ph14 0 dc 0
+cph14 ph14 0 200f
+iph15 ph15 0 dc 0
+cph15 ph15 0 200f
+iph16 ph16 0 dc 0
+cph16 ph16 0 200f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vc)
+
+* The post script takes each edge from its step_edge line, which is echoed only once
+* the waveform file is complete.
+set rise = 1e-6
+alterparam rise=$rise
+
+* 10 NA
+set edge = 100e-6
+alterparam iph=10n
+alterparam edge=$edge
+reset
+tran 0.1u 400u 0 0.5u
+linearize v(vc)
+wrdata large_step_10n.txt v(vc)
+echo "step_edge large_step_10n.txt start=$edge rise=$rise"
+
+* 1 NA
+* Everything is ten times slower than at 10 nA, and without the dark clamp vc took up to
+* 250 us to settle, so the window runs 1.3 ms past the edge.
+set edge = 200e-6
+alterparam iph=1n
+alterparam edge=$edge
+reset
+tran 0.5u 1500u 0 2u
+linearize v(vc)
+wrdata large_step_1n.txt v(vc)
+echo "step_edge large_step_1n.txt start=$edge rise=$rise"
+.endc
+.end

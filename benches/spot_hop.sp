@@ -1,0 +1,78 @@
+Icentra spot hop, one 10 nA spot moved from pixel 8 to pixel 9
+.param edge=100u rise=1u
+.include cells/centroid.spice
+
+* SUPPLY AND REFERENCES
+vdd vdd 0 {vdd}
+vfirst first 0 0.250
+rfirst first vb_first 100
+vlast last 0 0.475
+rlast last vb_last 100
+ibias 0 ibias 1u
+rbias ibias 0 100meg
+
+* TRIM AT MID-SCALE
+vhigh high 0 {vdd}
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 0 1k
+rtrim3 trim3 0 1k
+rtrim4 trim4 high 1k
+
+* CHANNEL
+xdut ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 vb_first vb_last vc trim0 trim1 trim2 trim3 trim4 ibias vdd 0 centroid
+cload vc 0 1p
+
+* PHOTODIODES
+iph1 ph1 0 dc 0
+cph1 ph1 0 200f
+iph2 ph2 0 dc 0
+cph2 ph2 0 200f
+iph3 ph3 0 dc 0
+cph3 ph3 0 200f
+iph4 ph4 0 dc 0
+cph4 ph4 0 200f
+iph5 ph5 0 dc 0
+cph5 ph5 0 200f
+iph6 ph6 0 dc 0
+cph6 ph6 0 200f
+iph7 ph7 0 dc 0
+cph7 ph7 0 200f
+iph8 ph8 0 pwl(0 10n {edge} 10n {edge+rise} 0)
+cph8 ph8 0 200f
+iph9 ph9 0 pwl(0 0 {edge} 0 {edge+rise} 10n)
+cph9 ph9 0 200f
+iph10 ph10 0 dc 0
+cph10 ph10 0 200f
+iph11 ph11 0 dc 0
+cph11 ph11 0 200f
+iph12 ph12 0 dc 0
+cph12 ph12 0 200f
+iph13 ph13 0 dc 0
+cph13 ph13 0 200f
+iph14 ph14 0 dc 0
+cph14 ph14 0 200f
+iph15 ph15 0 dc 0
+cph15 ph15 0 200f
+iph16 ph16 0 dc 0
+cph16 ph16 0 200f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vc)
+
+* The post script takes the edge from the step_edge line, which is echoed only once
+* the waveform file is complete.
+set edge = 100e-6
+set rise = 1e-6
+alterparam edge=$edge
+alterparam rise=$rise
+reset
+tran 0.1u 400u 0 0.5u
+linearize v(vc)
+wrdata spot_hop.txt v(vc)
+echo "step_edge spot_hop.txt start=$edge rise=$rise"
+.endc
+.end

@@ -1,0 +1,2 @@
+* core, extracted by Magic
+* Synthetic stand-in for tests/test_datasheet.py, no simulation behind it

@@ -1,0 +1,2 @@
+* tia
+* Synthetic stand-in for tests/test_datasheet.py, no simulation behind it

@@ -1,0 +1,2 @@
+* trim_dac
+* Synthetic stand-in for tests/test_datasheet.py, no simulation behind it

@@ -1,0 +1,220 @@
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from conftest import ROOT, run_module
+from icentra import model_bench
+from icentra.extract import position
+from icentra.geometry import VB_FIRST_V, VB_LAST_V
+from icentra.model_fit import (FitError, SplitFit, SplitSweep, crossing_down, fit_dac_unit, fit_power_law,
+                               fit_split, fit_summer, fit_tia, TAIL_REF_A)
+
+TAP_MID = 0.3625
+TAPS = [0.25 + 0.015 * k for k in range(16)]
+CURRENTS = (4e-9, 40e-9, 360e-9)
+
+
+def known_split() -> SplitFit:
+    s = np.zeros((6, 5))
+    s[0, :3] = [0.002, 0.0005, -0.0001]
+    s[1, :3] = [-8.9, 1.0, -0.05]
+    s[2, :3] = [0.01, 0.002, 0.0]
+    s[3, :3] = [-95.0, 22.0, 1.5]
+    s[5, :3] = [990.0, -350.0, 30.0]
+    t = np.array([-0.02, 0.1, 0.0, 0.0, 0.0, 0.0])
+    return SplitFit(s, t, np.array([0.9988, 0.002, -0.0009]), 0, 0, 0.12, TAP_MID, 0.0)
+
+
+def synthetic_sweeps(fit: SplitFit, currents=CURRENTS, taps=TAPS) -> list[SplitSweep]:
+    sweeps = []
+    for current in currents:
+        lt = math.log(current / TAIL_REF_A)
+        share = fit.q[0] + fit.q[1] * lt + fit.q[2] * lt ** 2
+        for pixel, tap in enumerate(taps, start=1):
+            vc = tap + np.linspace(-0.12, 0.12, 49)
+            balance = fit.balance(vc - tap, lt, tap - TAP_MID)
+            ib = current * share * (1 + balance) / 2
+            ia = current * share * (1 - balance) / 2
+            sweeps.append(SplitSweep(pixel, tap, current, vc, ia, ib))
+    return sweeps
+
+
+# PAIR SPLIT
+
+def test_split_fit_recovers_known_coefficients():
+    known = known_split()
+    fit = fit_split(synthetic_sweeps(known), TAP_MID)
+
+    assert np.allclose(fit.s[:, :3], known.s[:, :3], rtol=1e-4, atol=1e-6)
+    assert np.allclose(fit.t, known.t, rtol=1e-4, atol=1e-6)
+    assert np.allclose(fit.q, known.q, atol=1e-9)
+    assert fit.worst_residual < 1e-9
+    assert fit.slope_per_v() == pytest.approx(8.9, rel=1e-6)
+
+
+def test_split_fit_sees_a_halved_slope():
+    known = known_split()
+    halved = SplitFit(known.s / 2, known.t / 2, known.q, 0, 0, 0.12, TAP_MID, 0.0)
+    fit = fit_split(synthetic_sweeps(halved), TAP_MID)
+    assert fit.slope_per_v() == pytest.approx(4.45, rel=1e-5)
+
+
+def test_split_fit_needs_three_tail_currents():
+    with pytest.raises(FitError, match="3 are needed"):
+        fit_split(synthetic_sweeps(known_split(), currents=CURRENTS[:2]), TAP_MID)
+
+
+def test_split_fit_needs_more_than_one_tap():
+    with pytest.raises(FitError, match="one tap"):
+        fit_split(synthetic_sweeps(known_split(), taps=TAPS[:1]), TAP_MID)
+
+
+def test_split_fit_refuses_a_lost_tail():
+    sweeps = synthetic_sweeps(known_split())
+    broken = sweeps[5]
+    sweeps[5] = SplitSweep(broken.pixel, broken.tap, broken.itail, broken.vc, broken.ia * 0.2, broken.ib * 0.2)
+    with pytest.raises(FitError, match="loses over half"):
+        fit_split(sweeps, TAP_MID)
+
+
+def test_split_fit_refuses_nan():
+    sweeps = synthetic_sweeps(known_split())
+    broken = sweeps[0]
+    ia = broken.ia.copy()
+    ia[3] = float("nan")
+    sweeps[0] = SplitSweep(broken.pixel, broken.tap, broken.itail, broken.vc, ia, broken.ib)
+    with pytest.raises(FitError, match="not finite"):
+        fit_split(sweeps, TAP_MID)
+
+
+def test_split_is_monotonic_outside_the_fitted_sweep():
+    fit = known_split()
+    x = np.linspace(-2.0, 2.0, 401)
+    balance = fit.balance(x, 0.0, 0.0)
+    assert np.all(np.diff(balance) <= 0)
+
+
+# TIA, SUMMER, DAC AND POLES
+
+def test_tia_fit_recovers_copy_ratio_and_pole():
+    iph = np.array([1e-9, 3e-9, 10e-9, 30e-9, 100e-9])
+    lp = np.log(iph / 10e-9)
+    itail = iph * 3.9 * (1 + 0.01 * lp - 0.002 * lp ** 2)
+    pole = 210e3 * np.exp(0.87 * lp - 0.05 * lp ** 2)
+    fit = fit_tia(iph, itail, pole, 1.19)
+    assert fit.copy_ratio == pytest.approx(3.9, rel=1e-9)
+    assert fit.m[1:] == pytest.approx([0.01, -0.002], abs=1e-9)
+    assert fit.fp == pytest.approx([210e3, 0.87, -0.05], rel=1e-9)
+
+
+def test_tia_fit_needs_three_points():
+    with pytest.raises(FitError, match="at least 3"):
+        fit_tia([1e-9, 10e-9], [4e-9, 40e-9], [2e4, 2e5], 1.2)
+
+
+def test_summer_fit_recovers_ratio_and_offset():
+    vc = np.repeat([0.22, 0.34, 0.46, 0.52], 20)
+    i_in = np.tile(np.logspace(-8.5, -5.5, 20), 4)
+    x = vc - TAP_MID
+    level = np.log(i_in / 40e-9)
+    ratio = 0.99 + 0.08 * x - 0.002 * level + 0.01 * x * level + 0.0003 * level ** 2
+    fit = fit_summer(vc, i_in, ratio * i_in + 2e-11, TAP_MID)
+    assert fit.r == pytest.approx([0.99, 0.08, -0.002, 0.01, 0.0003], abs=1e-8)
+    assert fit.i_offset == pytest.approx(2e-11, abs=1e-14)
+    assert fit.ratio(TAP_MID, 40e-9, TAP_MID) == pytest.approx(0.99, rel=1e-8)
+
+
+def test_dac_unit_fit():
+    i3 = np.logspace(-9, -6, 12)
+    unit = i3 * (0.014 - 0.0008 * np.log(i3 / 40e-9))
+    assert fit_dac_unit(i3, unit) == pytest.approx([0.014, -0.0008], abs=1e-10)
+
+
+def test_power_law_fit():
+    current = np.array([20e-9, 60e-9, 180e-9])
+    assert fit_power_law(current, 2e5 * (current / 100e-9) ** 0.9, 100e-9) == pytest.approx([2e5, 0.9], rel=1e-9)
+
+
+def test_crossing_of_a_first_order_pole():
+    frequency = np.logspace(2, 8, 121)
+    magnitude = 4 / np.sqrt(1 + (frequency / 207e3) ** 2)
+    assert crossing_down(frequency, magnitude, 4 / math.sqrt(2)) == pytest.approx(207e3, rel=0.01)
+
+
+def test_crossing_never_reached_fails():
+    frequency = np.logspace(2, 4, 21)
+    with pytest.raises(FitError, match="never falls"):
+        crossing_down(frequency, np.ones_like(frequency), 0.5)
+
+
+# BENCH INPUTS
+
+def test_missing_block_run_fails(tmp_path):
+    with pytest.raises(model_bench.BenchError, match="was not written"):
+        model_bench.read_table(tmp_path / "pair_3_1.txt", 2)
+
+
+def test_garbled_block_run_fails(tmp_path):
+    path = tmp_path / "pair_3_1.txt"
+    path.write_text(" 1.0e-01 -2.0e-09 1.0e-01 -3.0e-09\n 1.05e-01 -2.1e-09 garbage -3.1e-09\n")
+    with pytest.raises(model_bench.BenchError, match="garbled"):
+        model_bench.read_table(path, 2)
+
+
+def test_short_block_run_fails(tmp_path):
+    path = tmp_path / "summer_0.txt"
+    path.write_text(" 1.0e-01 -2.0e-09 1.0e-01 -3.0e-09\n")
+    with pytest.raises(model_bench.BenchError, match="1 rows, 71 expected"):
+        model_bench.read_table(path, 2, 71)
+
+
+def test_printed_figure_must_be_a_number():
+    with pytest.raises(model_bench.BenchError, match="not a finite number"):
+        model_bench.printed("c_vc = nan\n", "c_vc", "capacitance.log")
+    with pytest.raises(model_bench.BenchError, match="0 'c_vc = ...' lines"):
+        model_bench.printed("c_vcx = 1e-12\n", "c_vc", "capacitance.log")
+
+
+def test_bench_refuses_a_netlist_without_the_core(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=1.8\n")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt tia ph tail vref nbias ncas vdd vss\n.ends tia\n")
+    with pytest.raises(model_bench.BenchError, match="no .subckt core"):
+        model_bench.run_bench(ROOT, tmp_path / "run", header, netlist, 1.8)
+
+
+def test_bench_refuses_a_missing_netlist(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    with pytest.raises(model_bench.BenchError, match="netlist file"):
+        model_bench.run_bench(ROOT, tmp_path / "run", header, tmp_path / "absent.spice", 1.8)
+
+
+def test_bench_outside_signoff_fails():
+    completed = run_module("icentra.model_bench", env={"SIGNOFF_DIR": "", "SIGNOFF_HEADER": "",
+                                                        "SIGNOFF_NETLIST": "", "SIGNOFF_VDD": ""})
+    assert completed.returncode == 1
+    assert "SIGNOFF_DIR is not set" in completed.stderr
+
+
+# COMPILED MODEL
+
+@pytest.mark.ngspice
+def test_compiled_model_puts_one_spot_on_its_pixel(tmp_path, ngspice_kit):
+    if shutil.which("openvaf") is None:
+        pytest.fail("openvaf is not on PATH; this test needs it")
+    osdi = model_bench.compile_model(ROOT, tmp_path)
+    cell = tmp_path / "model_cell.spice"
+    cell.write_text(model_bench.model_cell(f".model {model_bench.MODEL_NAME} icentra\n"))
+    cases = [model_bench.Case(4, 8, 1.0), model_bench.Case(2, 1, 1 / 9)]
+    deck = model_bench.model_sweep_deck(1.8, cell, osdi, cases)
+    log = model_bench.run_ngspice(tmp_path, "sweep", deck)
+    first = position(model_bench.printed(log, "case_0", "sweep.log"), VB_FIRST_V, VB_LAST_V)
+    second = position(model_bench.printed(log, "case_1", "sweep.log"), VB_FIRST_V, VB_LAST_V)
+    assert first == pytest.approx(8.0, abs=0.05)
+    assert second == pytest.approx(2.1, abs=0.1)
