@@ -24,7 +24,7 @@ def figures(stdout):
     return values
 
 
-def large_step(tmp_path, wave_10n="undershoot.txt", wave_1n="overshoot.txt", log="run_large_step.log"):
+def large_step(tmp_path, wave_10n="undershoot.txt", wave_1n="overshoot.txt", log="run_large_step.txt"):
     return run_post(tmp_path, "large_step", log,
                     {"large_step_10n.txt": wave_10n, "large_step_1n.txt": wave_1n})
 
@@ -48,7 +48,7 @@ def test_large_step_settle_and_excursion(tmp_path):
 
 
 def test_spot_hop_falling_step_overshoot(tmp_path):
-    result = run_post(tmp_path, "spot_hop", "run_spot_hop.log", {"spot_hop.txt": "falling.txt"})
+    result = run_post(tmp_path, "spot_hop", "run_spot_hop.txt", {"spot_hop.txt": "falling.txt"})
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
 
@@ -83,14 +83,14 @@ def test_bad_wave_fails_without_figures(tmp_path, wave, message):
 
 
 def test_missing_wave_fails(tmp_path):
-    result = run_post(tmp_path, "large_step", "run_large_step.log", {"large_step_10n.txt": "undershoot.txt"})
+    result = run_post(tmp_path, "large_step", "run_large_step.txt", {"large_step_10n.txt": "undershoot.txt"})
     assert result.returncode != 0
     assert "large_step_1n.txt does not exist" in result.stderr
     assert result.stdout == ""
 
 
 def test_unfinished_run_fails(tmp_path):
-    result = large_step(tmp_path, log="run_unfinished.log")
+    result = large_step(tmp_path, log="run_unfinished.txt")
     assert result.returncode != 0
     assert "no step_edge line for large_step_1n.txt" in result.stderr
 
@@ -102,6 +102,6 @@ def test_missing_run_log_fails(tmp_path):
 
 
 def test_unknown_bench_fails(tmp_path):
-    result = run_post(tmp_path, "ramp", "run_spot_hop.log", {"spot_hop.txt": "falling.txt"})
+    result = run_post(tmp_path, "ramp", "run_spot_hop.txt", {"spot_hop.txt": "falling.txt"})
     assert result.returncode != 0
     assert "usage" in result.stderr

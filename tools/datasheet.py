@@ -294,7 +294,8 @@ class Record:
     def describe(self) -> str:
         if self.standin:
             return f"`{self.path.name}`, a synthetic stand-in"
-        return f"`{self.path.name}`, {self.comment[0].lower()}{self.comment[1:]}"
+        origin = self.comment.split(";")[0]
+        return f"`{self.path.name}`, {origin[0].lower()}{origin[1:]}"
 
 
 def _check_row(row: dict, where: str) -> None:
@@ -781,7 +782,8 @@ def write_datasheet(args, inputs: Inputs) -> str:
                  "ss_cold (ss, 1.71 V, 0 C) and ff_hot (ff, 1.89 V, 70 C). "
                  f"{_core_words(run)} Trim rows use {samples} fixed-seed mismatch samples.")
     document.add("\n".join(run.table))
-    unmet = [(row, status) for row, status in run.statuses if not status.startswith("met")]
+    # Rows without a limit read "measured", not "met".
+    unmet = [(row, status) for row, status in run.statuses if not status.startswith(("met", "measured"))]
     if unmet:
         document.add("Rows not met in this run:\n\n" + "\n".join(f"- {row}: {status}" for row, status in unmet))
 
@@ -874,8 +876,8 @@ def write_datasheet(args, inputs: Inputs) -> str:
                  "tens of millivolts above its level at 1 nA. The first light must still pull the "
                  "node down that far and start the mirror, so the channel settles more slowly after "
                  "light appears on a dark pixel than its small-signal bandwidth suggests. The large_step "
-                 f"bench lights {LARGE_STEP_LIGHT}, and the spot_hop bench moves {SPOT_HOP_LIGHT} with a "
-                 f"1 us edge ({inputs.large_source}, {run_words}). Settling is counted from the middle "
+                 f"bench has {LARGE_STEP_LIGHT}, at 10 nA and at 1 nA, and the spot_hop bench has "
+                 f"{SPOT_HOP_LIGHT} with a 1 us edge ({inputs.large_source}, {run_words}). Settling is counted from the middle "
                  "of the edge to the last time the position is more than 0.1 px from its final value, "
                  "and the excursion is the largest distance by which the position leaves the span "
                  "between its start and its end. No row bounds these figures.")

@@ -78,6 +78,12 @@ corner, against the specification's 0.1 px. All three planted faults are caught 
 the TIA load fault by `tia_phase_margin` (3.6 deg at ss_cold and 1 nA), M6 drawn as three units
 by `model_copy_ratio` (3.003 at ff_hot) and the layout fault by LVS.
 
+The scan's best-fit slope is 0.986 at every corner (read position 1.10 px at pixel 1 and
+15.89 px at pixel 16 at tt, scan bench of the same run). Most of this gain error comes from the
+summer's ratio, which follows vC through its output device's drain voltage (fitted 0.975 at
+0.25 V and 0.994 at 0.475 V at tt, a scratch look at the model bench's summer sweep). The
+linearity rows judge the deviation from the best-fit line, and no row holds the gain.
+
 As a cross-check of `tia_loop`, the closed-loop step of one TIA from 90 nA to 100 nA at tt with
 m = 4 (`make tia_step`, signoff sim on the schematic, run before the dark clamp was added) has no
 overshoot and settles to 1 % in 678 ns, which bounds the equivalent phase margin at 76 degrees
