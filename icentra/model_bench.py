@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from icentra.deck import DeckError, replace_lines
 from icentra.extract import position, weighted_mean
 from icentra.geometry import FIRST_PIXEL, LAST_PIXEL, PITCH_V, PIXELS, VB_FIRST_V, VB_LAST_V
 from icentra.model_fit import (FitError, SplitSweep, crossing_down, fit_dac_unit, fit_power_law, fit_split,
@@ -231,13 +232,10 @@ def diode_pole_deck(header: Path, netlist: Path, ndiode_v: float) -> str:
 # TWO-SPOT DECKS
 
 def _replace_include(template: str, replacement: list[str], source: Path = TWO_SPOT_DECK) -> str:
-    regex = re.compile(rf"^\.include\s+{re.escape(CHANNEL_INCLUDE)}\s*$", re.IGNORECASE)
-    lines = template.splitlines()
-    hits = [n for n, line in enumerate(lines) if regex.match(line)]
-    if len(hits) != 1:
-        raise BenchError(f"{source} has {len(hits)} '.include {CHANNEL_INCLUDE}' lines, one is needed")
-    lines[hits[0]:hits[0] + 1] = replacement
-    return "\n".join(lines) + "\n"
+    try:
+        return replace_lines(template, [(rf"^\.include\s+{re.escape(CHANNEL_INCLUDE)}\s*$", replacement)], source)
+    except DeckError as error:
+        raise BenchError(str(error)) from None
 
 
 def transistor_two_spot_deck(template: str, root: Path, header: Path, netlist: Path,

@@ -7,6 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from icentra.deck import DeckError, replace_lines
 from icentra.extract import position
 from icentra.geometry import CENTRE_PX, VB_FIRST_V, VB_LAST_V
 from icentra.trim import CODE_NEUTRAL, TrimResult, search
@@ -150,14 +151,10 @@ def render_deck(template: str, root: Path, header: Path, netlist: Path, iph: flo
     for cell in CELL_INCLUDES:
         substitutions.append((rf"^\.include\s+{re.escape(cell)}\s*$", f'.include "{(root / cell).resolve()}"'))
 
-    lines = template.splitlines()
-    for pattern, replacement in substitutions:
-        regex = re.compile(pattern, re.IGNORECASE)
-        hits = [index for index, line in enumerate(lines) if regex.match(line)]
-        if len(hits) != 1:
-            raise BenchError(f"{DECK} has {len(hits)} lines matching {pattern}, exactly one is needed")
-        lines[hits[0]] = replacement
-    return "\n".join(lines) + "\n"
+    try:
+        return replace_lines(template, [(pattern, [line]) for pattern, line in substitutions], DECK)
+    except DeckError as error:
+        raise BenchError(str(error)) from None
 
 
 # NGSPICE

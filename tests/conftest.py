@@ -19,6 +19,14 @@ def run_module(module: str, *args: str, cwd: Path = ROOT, env: dict | None = Non
                           capture_output=True, text=True)
 
 
+def parse_figures(stdout: str) -> dict[str, float]:
+    values = {}
+    for line in stdout.splitlines():
+        name, value = line.split(" = ")
+        values[name] = float(value)
+    return values
+
+
 @pytest.fixture
 def ngspice_kit():
     """Tests marked ngspice fail, never skip, when the simulator or the PDK is missing."""

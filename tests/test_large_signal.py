@@ -2,7 +2,7 @@ import shutil
 
 import pytest
 
-from conftest import CASES, run_module
+from conftest import CASES, parse_figures, run_module
 from icentra.large_signal import Edge, step_response
 
 WAVES = CASES / "large_signal"
@@ -16,14 +16,6 @@ def run_post(tmp_path, bench, log, waves):
     return run_module("icentra.large_signal", bench, env={"SIGNOFF_DIR": str(tmp_path)})
 
 
-def figures(stdout):
-    values = {}
-    for line in stdout.splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
-    return values
-
-
 def large_step(tmp_path, wave_10n="undershoot.txt", wave_1n="overshoot.txt", log="run_large_step.txt"):
     return run_post(tmp_path, "large_step", log,
                     {"large_step_10n.txt": wave_10n, "large_step_1n.txt": wave_1n})
@@ -34,7 +26,7 @@ def large_step(tmp_path, wave_10n="undershoot.txt", wave_1n="overshoot.txt", log
 def test_large_step_settle_and_excursion(tmp_path):
     result = large_step(tmp_path)
     assert result.returncode == 0, result.stderr
-    values = figures(result.stdout)
+    values = parse_figures(result.stdout)
 
     # Wrong way to 3.7 px at 110 us, then a ramp to 8 px at 130 us that enters the band at 129.535 us
     assert values["settle_10n_us"] == pytest.approx(29.0349, abs=0.01)
@@ -50,7 +42,7 @@ def test_large_step_settle_and_excursion(tmp_path):
 def test_spot_hop_falling_step_overshoot(tmp_path):
     result = run_post(tmp_path, "spot_hop", "run_spot_hop.txt", {"spot_hop.txt": "falling.txt"})
     assert result.returncode == 0, result.stderr
-    values = figures(result.stdout)
+    values = parse_figures(result.stdout)
 
     # 9 px down to 7.6 px at 120 us, back to 8 px at 130 us, inside the band from 127.5 us
     assert values["settle_us"] == pytest.approx(27.0, abs=0.01)

@@ -2,7 +2,7 @@ import shutil
 
 import pytest
 
-from conftest import CASES, run_module
+from conftest import CASES, parse_figures, run_module
 
 
 def run_post(tmp_path, bench, case):
@@ -11,18 +11,10 @@ def run_post(tmp_path, bench, case):
     return run_module("icentra.post", bench, env={"SIGNOFF_DIR": str(tmp_path)})
 
 
-def figures(stdout):
-    values = {}
-    for line in stdout.splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
-    return values
-
-
 def test_scan_recovers_bow_at_first_pixel(tmp_path):
     result = run_post(tmp_path, "scan", "run_scan.txt")
     assert result.returncode == 0, result.stderr
-    values = figures(result.stdout)
+    values = parse_figures(result.stdout)
     assert values["worst_dev_px"] == pytest.approx(0.2, abs=2e-4)
     assert values["slope"] == pytest.approx(1.0, abs=1e-4)
     assert values["pos_1"] == pytest.approx(1.2, abs=2e-4)
@@ -32,7 +24,7 @@ def test_scan_recovers_bow_at_first_pixel(tmp_path):
 def test_straddle_recovers_bow_at_last_step(tmp_path):
     result = run_post(tmp_path, "straddle", "run_straddle.txt")
     assert result.returncode == 0, result.stderr
-    values = figures(result.stdout)
+    values = parse_figures(result.stdout)
     assert values["worst_dev_px"] == pytest.approx(0.25, abs=2e-4)
     assert values["pos_15"] == pytest.approx(15.75, abs=2e-4)
 
@@ -40,7 +32,7 @@ def test_straddle_recovers_bow_at_last_step(tmp_path):
 def test_two_spot_error_against_weighted_mean(tmp_path):
     result = run_post(tmp_path, "two_spot", "run_two_spot.txt")
     assert result.returncode == 0, result.stderr
-    values = figures(result.stdout)
+    values = parse_figures(result.stdout)
     assert values["worst_err_px"] == pytest.approx(0.3, abs=2e-4)
     assert values["mean_1"] == pytest.approx(5.0)
     assert values["mean_9"] == pytest.approx(8.5)

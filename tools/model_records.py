@@ -17,6 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from icentra import deck  # noqa: E402
 from icentra.extract import position, weighted_mean  # noqa: E402
 from icentra.geometry import CENTRE_PX, FIRST_PIXEL, LAST_PIXEL, VB_FIRST_V, VB_LAST_V  # noqa: E402
 from icentra.model_bench import (MODEL_RATIOS, TWO_SPOT_DECK, BenchError, Case, _load_model,  # noqa: E402
@@ -149,14 +150,10 @@ def run_date(corners: list[Corner]) -> str:
 # DECK EDITS
 
 def replace_lines(template: str, edits: list[tuple[str, list[str]]], source: Path) -> str:
-    lines = template.splitlines()
-    for pattern, replacement in edits:
-        regex = re.compile(pattern, re.IGNORECASE)
-        hits = [n for n, line in enumerate(lines) if regex.match(line)]
-        if len(hits) != 1:
-            raise RecordError(f"{source} has {len(hits)} lines matching {pattern}, exactly one is needed")
-        lines[hits[0]:hits[0] + 1] = replacement
-    return "\n".join(lines) + "\n"
+    try:
+        return deck.replace_lines(template, edits, source)
+    except deck.DeckError as error:
+        raise RecordError(str(error)) from None
 
 
 def uniform_light_edits(iph: float, code: int) -> list[tuple[str, list[str]]]:
