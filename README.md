@@ -27,7 +27,9 @@ the ladder and the summer) is simulated from its drawn layout, extracted by Magi
 capacitance. The bias, the sixteen TIAs and the DAC are still transistor schematics with
 estimated wire loads, which is why signoff words every status "on the schematic". Trim rows use
 20 fixed-seed mismatch samples. The table is signoff's own `spec/table.md` from that run, and
-both configurations end SIGNOFF PASS.
+both configurations end SIGNOFF PASS. The run took 14 min 12 s on 8 cores, of which the
+channel's rows took 586 s and its two planted circuit faults 208 s. `doc/datasheet.md` was
+written from a whole run in the working tree before it, whose table is the same line for line.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
