@@ -14,7 +14,7 @@ from icentra.extract import position, weighted_mean
 from icentra.geometry import FIRST_PIXEL, LAST_PIXEL, PITCH_V, PIXELS, VB_FIRST_V, VB_LAST_V
 from icentra.model_fit import (FitError, SplitSweep, crossing_down, fit_dac_unit, fit_power_law, fit_split,
                                fit_summer, fit_tia, model_card, DIODE_REF_A, POLE_REF_A, TAIL_REF_A)
-from icentra.post import RunLogError, parse_run_log
+from icentra.post import NUMBER, RunLogError, parse_run_log
 
 MODEL_SOURCE = Path("model/icentra.va")
 TWO_SPOT_DECK = Path("benches/two_spot.sp")
@@ -41,7 +41,8 @@ MODEL_SEPARATIONS = range(1, 9)
 MODEL_RATIOS = (1 / 9, 1 / 5, 1 / 3, 1 / 2, 1.0, 2.0, 3.0, 5.0, 9.0)
 BRIGHT_SPOT_A = 90e-9
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# signoff heads an extracted cell's netlist with this line
+EXTRACTED_CORE = re.compile(r"^\*\s*core, extracted by Magic\b", re.IGNORECASE | re.MULTILINE)
 ERROR_LINE = re.compile(r"^\s*error\b|simulation\(s\) aborted|singular matrix|timestep too small", re.IGNORECASE)
 
 
@@ -373,14 +374,13 @@ def dac_unit_fit(folder: Path):
 
 # FIGURES
 
-def errors_px(text: str, source: str) -> tuple[list[float], list[float]]:
+def errors_px(text: str, source: str) -> list[float]:
+    """Read position less the intensity-weighted mean at each step of a two-spot run."""
     try:
         log = parse_run_log(text)
     except RunLogError as error:
         raise BenchError(f"{source}: {error}") from None
-    positions = [position(step.vc, log.vb_first, log.vb_last) for step in log.steps]
-    means = [weighted_mean(step.lit) for step in log.steps]
-    return positions, [p - m for p, m in zip(positions, means)]
+    return [position(step.vc, log.vb_first, log.vb_last) - weighted_mean(step.lit) for step in log.steps]
 
 
 def compile_model(root: Path, folder: Path) -> Path:
@@ -408,7 +408,7 @@ def run_bench(root: Path, folder: Path, header: Path, netlist: Path, vdd: float)
     for cell in ("core", "tia", "bias", "trim_dac"):
         if not re.search(rf"^\.subckt\s+{cell}\s", netlist_text, re.IGNORECASE | re.MULTILINE):
             raise BenchError(f"{netlist} has no .subckt {cell}")
-    extracted = bool(re.search(r"^\*.*\bcore\b.*extracted", netlist_text, re.IGNORECASE | re.MULTILINE))
+    extracted = bool(EXTRACTED_CORE.search(netlist_text))
     # Copies beside the fitted model, for the records that set transistors beside it
     for source, name in ((header, "header.spice"), (netlist, "cells.spice")):
         target = folder / name
@@ -457,8 +457,8 @@ def run_bench(root: Path, folder: Path, header: Path, netlist: Path, vdd: float)
     transistor_log = run_ngspice(folder, "two_spot_transistors",
                                  transistor_two_spot_deck(template, root, header, netlist))
     model_log = run_ngspice(folder, "two_spot_model", model_two_spot_deck(template, vdd, cell, osdi))
-    _, transistor_errors = errors_px(transistor_log, "two_spot_transistors.log")
-    _, model_errors = errors_px(model_log, "two_spot_model.log")
+    transistor_errors = errors_px(transistor_log, "two_spot_transistors.log")
+    model_errors = errors_px(model_log, "two_spot_model.log")
     if len(transistor_errors) != len(model_errors):
         raise BenchError(f"{len(transistor_errors)} transistor steps against {len(model_errors)} model steps")
     gaps = [abs(m - t) for m, t in zip(model_errors, transistor_errors)]

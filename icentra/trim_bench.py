@@ -10,6 +10,7 @@ from pathlib import Path
 from icentra.deck import DeckError, replace_lines
 from icentra.extract import position
 from icentra.geometry import CENTRE_PX, VB_FIRST_V, VB_LAST_V
+from icentra.post import NUMBER
 from icentra.trim import CODE_NEUTRAL, TrimResult, search
 
 DECK = Path("benches/uniform.sp")
@@ -36,7 +37,6 @@ TYPICAL_VDD = "1.8"
 KIT_COMBINED = "sky130A/libs.tech/combined"
 DEFAULT_PDK_ROOT = "/opt/pdk"
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class BenchError(Exception):

@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 from icentra import deck  # noqa: E402
 from icentra.extract import position, weighted_mean  # noqa: E402
 from icentra.geometry import CENTRE_PX, FIRST_PIXEL, LAST_PIXEL, VB_FIRST_V, VB_LAST_V  # noqa: E402
-from icentra.model_bench import (MODEL_RATIOS, TWO_SPOT_DECK, BenchError, Case, _load_model,  # noqa: E402
+from icentra.model_bench import (EXTRACTED_CORE, MODEL_RATIOS, TWO_SPOT_DECK, BenchError, Case, _load_model,  # noqa: E402
                                  model_sweep_deck, model_two_spot_deck, printed, read_table, run_ngspice,
                                  transistor_two_spot_deck, two_spot_cases)
 from icentra.model_fit import FitError, crossing_down  # noqa: E402
@@ -29,7 +29,6 @@ from icentra.trim import CODE_MAX, CODE_MIN  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ff_hot")
 TRANSISTOR_CORNER = "tt"
 RUN_FILES = ("model_cell.spice", "icentra.osdi", "header.spice", "cells.spice")
-EXTRACTED_MARK = re.compile(r"^\*\s*core, extracted by Magic\b", re.IGNORECASE | re.MULTILINE)
 VDD_LINE = re.compile(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 WORKERS = 2
 
@@ -119,7 +118,7 @@ def header_vdd(text: str, source: str) -> float:
 
 
 def netlist_kind(text: str) -> str:
-    return "extracted" if EXTRACTED_MARK.search(text) else "schematic"
+    return "extracted" if EXTRACTED_CORE.search(text) else "schematic"
 
 
 def find_corners(run: Path) -> list[Corner]:
