@@ -30,6 +30,8 @@ estimated wire loads, which is why signoff words every status "on the schematic"
 both configurations end SIGNOFF PASS. The run took 14 min 12 s on 8 cores, of which the
 channel's rows took 586 s and its two planted circuit faults 208 s. `doc/datasheet.md` was
 written from a whole run in the working tree before it, whose table is the same line for line.
+A last fresh clone with nothing beside it (so signoff's lock check was not applicable) gave the
+same table in 18 min 32 s.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -102,7 +104,7 @@ or more, against the 79.5 to 83 degrees that `tia_loop` read at tt then.
 | ibias | input | 1 uA into the pin |
 | vdd, vss | supply | 1.71 V to 1.89 V |
 
-vc has an output resistance of tens of megohms under a dim spot (23.6 Mohm under one 1 nA spot
+vc has an output resistance of tens of megohms under a dim spot (23.4 Mohm under one 1 nA spot
 at ff_hot, vc_load bench of the run above), so a tester or an ADC must read it through a buffer whose input
 draws at most 10 pA. That load moves a 1 nA spot by at most 0.05 px (`vc_load_shift`).
 
@@ -173,7 +175,8 @@ follows it: the fitted copy ratio within 5 % of 4, the summer ratio within 5 % o
 model's worst two-spot error over separations up to 8 px and ratios from 1/9 to 9 at most
 0.5 px. `make records` runs the longer records on the model (`doc/records/`), with transistor
 points beside them. Beyond 8 px of separation the pairs work outside the fitted sweep and the
-model overstates the two-spot error by up to 0.11 px at 15 px (records of the run above).
+model overstates the two-spot error by up to 0.11 px at 15 px (`doc/records`, made from the
+model bench of the whole run behind the datasheet, whose table is the same as the run above).
 
 ## Layout
 
