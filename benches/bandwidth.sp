@@ -1,6 +1,7 @@
 Icentra bandwidth, pixels 5 and 12 lit in antiphase
 .param idc=11.6n iac=3.1n
 .include cells/centroid.spice
+.include benches/centroid_wires.spice
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}

@@ -1,5 +1,6 @@
 Icentra dim spot, one 1 nA spot stepped across the sixteen pixels
 .include cells/centroid.spice
+.include benches/centroid_wires.spice
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}

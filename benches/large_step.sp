@@ -1,6 +1,7 @@
 Icentra large step, pixel 12 lit from dark beside a steady spot on pixel 4
 .param iph=10n edge=100u rise=1u
 .include cells/centroid.spice
+.include benches/centroid_wires.spice
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}

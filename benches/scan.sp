@@ -1,6 +1,7 @@
 Icentra scan, one 10 nA spot stepped across the sixteen pixels
 .param tstep=150u
 .include cells/centroid.spice
+.include benches/centroid_wires.spice
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}

@@ -1,6 +1,7 @@
 Icentra spot hop, one 10 nA spot moved from pixel 8 to pixel 9
 .param edge=100u rise=1u
 .include cells/centroid.spice
+.include benches/centroid_wires.spice
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}

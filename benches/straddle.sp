@@ -1,5 +1,6 @@
 Icentra straddle, pixels k and k+1 at 10 nA each, k from 1 to 15
 .include cells/centroid.spice
+.include benches/centroid_wires.spice
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}

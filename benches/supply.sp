@@ -1,5 +1,6 @@
 Icentra supply current, every pixel at 10 nA
 .include cells/centroid.spice
+.include benches/centroid_wires.spice
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}

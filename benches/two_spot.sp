@@ -1,5 +1,6 @@
 Icentra two spots, 70 nA on pixel 4 and 10 to 90 nA on pixel 12
 .include cells/centroid.spice
+.include benches/centroid_wires.spice
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}

@@ -1,12 +1,13 @@
 * Centroid channel under uniform light with a static trim code
-* python3 -m icentra.trim_bench rewrites the three includes, the first .param line and the
-* delvto probe before each run, because the deck runs in its own folder.
+* python3 -m icentra.trim_bench rewrites the three includes and the first .param line before
+* each run, because the deck runs in its own folder. spot = 1 darkens every pixel but 8 and 9.
 .include header.spice
 .include netlist.spice
 .include cells/centroid.spice
+.include benches/centroid_wires.spice
 
 .option reltol=1e-5
-.param iph=10n code=16 vb_first_v=0.250 vb_last_v=0.475
+.param iph=10n code=16 spot=0 vb_first_v=0.250 vb_last_v=0.475
 
 * TRIM BITS
 .param bit0={floor(code/1)-2*floor(code/2)}
@@ -39,37 +40,37 @@ vtrim4 drive4 0 {vdd*bit4}
 rtrim4 drive4 trim4 1k
 
 * PHOTODIODES
-iph1 ph1 0 {iph}
+iph1 ph1 0 {iph*(1-spot)}
 cph1 ph1 0 200f
-iph2 ph2 0 {iph}
+iph2 ph2 0 {iph*(1-spot)}
 cph2 ph2 0 200f
-iph3 ph3 0 {iph}
+iph3 ph3 0 {iph*(1-spot)}
 cph3 ph3 0 200f
-iph4 ph4 0 {iph}
+iph4 ph4 0 {iph*(1-spot)}
 cph4 ph4 0 200f
-iph5 ph5 0 {iph}
+iph5 ph5 0 {iph*(1-spot)}
 cph5 ph5 0 200f
-iph6 ph6 0 {iph}
+iph6 ph6 0 {iph*(1-spot)}
 cph6 ph6 0 200f
-iph7 ph7 0 {iph}
+iph7 ph7 0 {iph*(1-spot)}
 cph7 ph7 0 200f
 iph8 ph8 0 {iph}
 cph8 ph8 0 200f
 iph9 ph9 0 {iph}
 cph9 ph9 0 200f
-iph10 ph10 0 {iph}
+iph10 ph10 0 {iph*(1-spot)}
 cph10 ph10 0 200f
-iph11 ph11 0 {iph}
+iph11 ph11 0 {iph*(1-spot)}
 cph11 ph11 0 200f
-iph12 ph12 0 {iph}
+iph12 ph12 0 {iph*(1-spot)}
 cph12 ph12 0 200f
-iph13 ph13 0 {iph}
+iph13 ph13 0 {iph*(1-spot)}
 cph13 ph13 0 200f
-iph14 ph14 0 {iph}
+iph14 ph14 0 {iph*(1-spot)}
 cph14 ph14 0 200f
-iph15 ph15 0 {iph}
+iph15 ph15 0 {iph*(1-spot)}
 cph15 ph15 0 200f
-iph16 ph16 0 {iph}
+iph16 ph16 0 {iph*(1-spot)}
 cph16 ph16 0 200f
 
 * CHANNEL
@@ -80,11 +81,11 @@ cload vc 0 1p
 set num_threads=1
 set numdgt=12
 op
-let delvto = @m.xdut.xtia1.xm5.msky130_fd_pr__pfet_01v8[delvto]
+let vdiode = v(ibias)
 print vc
 print vb_first
 print vb_last
-print delvto
+print vdiode
 .endc
 
 .end

@@ -1,5 +1,6 @@
 Icentra vc DC load, a 10 pA sink on vc under one 1 nA spot on pixel 8
 .include cells/centroid.spice
+.include benches/centroid_wires.spice
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}

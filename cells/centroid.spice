@@ -26,9 +26,4 @@ xcore tail1 tail2 tail3 tail4 tail5 tail6 tail7 tail8 tail9 tail10 tail11 tail12
 
 * TRIM
 xdac ndiode vc trim0 trim1 trim2 trim3 trim4 vss trim_dac
-
-* WIRING
-cw_vref vref vss 30f   $ wire estimate, reference bus past sixteen mirrors
-cw_nbias nbias vss 30f $ wire estimate
-cw_ncas ncas vss 30f   $ wire estimate
 .ends centroid

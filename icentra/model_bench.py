@@ -19,6 +19,7 @@ from icentra.post import NUMBER, RunLogError, parse_run_log
 MODEL_SOURCE = Path("model/icentra.va")
 TWO_SPOT_DECK = Path("benches/two_spot.sp")
 CHANNEL_INCLUDE = "cells/centroid.spice"
+WIRES_INCLUDE = "benches/centroid_wires.spice"
 MODEL_NAME = "icentra_fit"
 
 TAP_MID_V = (VB_FIRST_V + VB_LAST_V) / 2
@@ -232,9 +233,12 @@ def diode_pole_deck(header: Path, netlist: Path, ndiode_v: float) -> str:
 
 # TWO-SPOT DECKS
 
-def _replace_include(template: str, replacement: list[str], source: Path = TWO_SPOT_DECK) -> str:
+def _replace_include(template: str, replacement: list[str], wires: list[str],
+                     source: Path = TWO_SPOT_DECK) -> str:
+    edits = [(rf"^\.include\s+{re.escape(CHANNEL_INCLUDE)}\s*$", replacement),
+             (rf"^\.include\s+{re.escape(WIRES_INCLUDE)}\s*$", wires)]
     try:
-        return replace_lines(template, [(rf"^\.include\s+{re.escape(CHANNEL_INCLUDE)}\s*$", replacement)], source)
+        return replace_lines(template, edits, source)
     except DeckError as error:
         raise BenchError(str(error)) from None
 
@@ -242,7 +246,8 @@ def _replace_include(template: str, replacement: list[str], source: Path = TWO_S
 def transistor_two_spot_deck(template: str, root: Path, header: Path, netlist: Path,
                              source: Path = TWO_SPOT_DECK) -> str:
     return _replace_include(template, [f'.include "{header.resolve()}"', f'.include "{netlist.resolve()}"',
-                                       f'.include "{(root / CHANNEL_INCLUDE).resolve()}"'], source)
+                                       f'.include "{(root / CHANNEL_INCLUDE).resolve()}"'],
+                            [f'.include "{(root / WIRES_INCLUDE).resolve()}"'], source)
 
 
 def model_cell(card: str) -> str:
@@ -261,7 +266,7 @@ def _load_model(template: str, osdi: Path) -> str:
 
 
 def model_two_spot_deck(template: str, vdd: float, cell: Path, osdi: Path, source: Path = TWO_SPOT_DECK) -> str:
-    deck = _replace_include(template, [f".param vdd={vdd}", f'.include "{cell.resolve()}"'], source)
+    deck = _replace_include(template, [f".param vdd={vdd}", f'.include "{cell.resolve()}"'], [], source)
     return _load_model(deck, osdi)
 
 
@@ -400,7 +405,7 @@ def compile_model(root: Path, folder: Path) -> Path:
 
 def run_bench(root: Path, folder: Path, header: Path, netlist: Path, vdd: float) -> list[tuple[str, str]]:
     for label, path in (("header", header), ("netlist", netlist), ("deck", root / TWO_SPOT_DECK),
-                        ("channel", root / CHANNEL_INCLUDE)):
+                        ("channel", root / CHANNEL_INCLUDE), ("wires", root / WIRES_INCLUDE)):
         if not path.is_file():
             raise BenchError(f"{label} file {path} does not exist")
     folder.mkdir(parents=True, exist_ok=True)

@@ -14,22 +14,29 @@ from icentra.post import NUMBER
 from icentra.trim import CODE_NEUTRAL, TrimResult, search
 
 DECK = Path("benches/uniform.sp")
-CELL_INCLUDES = ("cells/centroid.spice",)
+CELL_INCLUDES = ("cells/centroid.spice", "benches/centroid_wires.spice")
 
 # Schematic files of a run outside signoff, the core's children included
 SCHEMATIC_CELLS = ("bias", "tia", "core", "pair", "ladder", "summer", "trim_dac")
 
-# First TIA's M5. Its delvto holds the corner's threshold shift plus the mismatch draw. The
-# probe stays on a schematic cell, because the drawn core is extracted flat and renumbered.
-DELVTO_PROBE = "@m.xdut.xtia1.xm5.msky130_fd_pr__pfet_01v8[delvto]"
+# The bias's input diode, fed by the bench's 1 uA. Its voltage moves by exactly its own
+# threshold draw (3.50 mV on seed 2 at all three corners, within 0.04 %), and a net is
+# used because every drawn block is extracted flat with renumbered devices.
+PROBE = "v(ibias)"
+
+# SPOT
+# Pixels 8 and 9 alone at 10 nA each, centred on the array like uniform light
+CENTRED_LIGHT_A = 10e-9
 
 TRIM_LIGHT_A = 10e-9
 HELD_LIGHTS = (("1n", 1e-9), ("10n", 10e-9), ("100n", 100e-9))
 
-# The same draw gives the same delvto to the last printed digit. The floor keeps a draw
-# that happens to land near zero from failing on rounding alone.
+# One draw gives one diode voltage within the solver's tolerance (7 uV at reltol 1e-5), and
+# another draw moves it by millivolts. The floor keeps a draw near zero from failing on the
+# solver's tolerance alone.
+REPEAT_MV = 0.02
 SHIFT_TOLERANCE = 0.01
-SHIFT_FLOOR_MV = 1e-3
+SHIFT_FLOOR_MV = 0.03
 
 TYPICAL_TEMP = "27"
 TYPICAL_VDD = "1.8"
@@ -140,13 +147,14 @@ def kit_header(pdk_root: Path, seed: int) -> str:
 
 # DECK
 
-def render_deck(template: str, root: Path, header: Path, netlist: Path, iph: float, code: int) -> str:
+def render_deck(template: str, root: Path, header: Path, netlist: Path, iph: float, code: int,
+                spot: bool = False) -> str:
     substitutions = [
         (r"^\.include\s+header\.spice\s*$", f'.include "{header.resolve()}"'),
         (r"^\.include\s+netlist\.spice\s*$", f'.include "{netlist.resolve()}"'),
-        (r"^\.param\s+iph=\S+\s+code=\S+\s+vb_first_v=\S+\s+vb_last_v=\S+\s*$",
-         f".param iph={iph:.6g} code={code} vb_first_v={VB_FIRST_V} vb_last_v={VB_LAST_V}"),
-        (r"^let\s+delvto\s*=.*$", f"let delvto = {DELVTO_PROBE}"),
+        (r"^\.param\s+iph=\S+\s+code=\S+\s+spot=\S+\s+vb_first_v=\S+\s+vb_last_v=\S+\s*$",
+         f".param iph={iph:.6g} code={code} spot={int(spot)} vb_first_v={VB_FIRST_V} vb_last_v={VB_LAST_V}"),
+        (r"^let\s+vdiode\s*=.*$", f"let vdiode = {PROBE}"),
     ]
     for cell in CELL_INCLUDES:
         substitutions.append((rf"^\.include\s+{re.escape(cell)}\s*$", f'.include "{(root / cell).resolve()}"'))
@@ -164,7 +172,7 @@ class Point:
     vc: float
     vb_first: float
     vb_last: float
-    delvto: float
+    vdiode: float
 
     @property
     def offset_px(self) -> float:
@@ -180,7 +188,7 @@ def parse_ngspice_log(text: str, source: str) -> Point:
             raise BenchError(f"{source}: ngspice reported '{line.strip()}'")
 
     values = {}
-    for name in ("vc", "vb_first", "vb_last", "delvto"):
+    for name in ("vc", "vb_first", "vb_last", "vdiode"):
         found = re.findall(rf"^{name} = (\S+)\s*$", text, re.MULTILINE)
         if not found:
             raise BenchError(f"{source}: no '{name} = ...' line, the run did not finish")
@@ -210,11 +218,11 @@ def run_ngspice(folder: Path, name: str, deck: str) -> Point:
 # BENCH
 
 def _same_draw(points: list[Point], half: str) -> float:
-    draws = {point.delvto for point in points}
-    if len(draws) != 1:
-        raise BenchError(f"{half} half: delvto differs between runs of one header ({sorted(draws)}), "
+    draws = [point.vdiode for point in points]
+    if 1e3 * (max(draws) - min(draws)) > REPEAT_MV:
+        raise BenchError(f"{half} half: {PROBE} differs between runs of one header ({sorted(draws)}), "
                          "the mismatch draw is not repeatable")
-    return points[0].delvto
+    return points[0].vdiode
 
 
 def run_bench(root: Path, folder: Path, header_path: Path, netlist_path: Path) -> tuple[list[tuple[str, str]], str]:
@@ -232,8 +240,8 @@ def run_bench(root: Path, folder: Path, header_path: Path, netlist_path: Path) -
     typical_path = folder / "typical_header.spice"
     typical_path.write_text(typical_header(corner_text))
 
-    def simulate(name: str, header: Path, iph: float, code: int) -> Point:
-        deck = render_deck(template, root, header, netlist_path, iph, code)
+    def simulate(name: str, header: Path, iph: float, code: int, spot: bool = False) -> Point:
+        deck = render_deck(template, root, header, netlist_path, iph, code, spot)
         return run_ngspice(folder, name, deck)
 
     # TYPICAL HALF
@@ -250,7 +258,9 @@ def run_bench(root: Path, folder: Path, header_path: Path, netlist_path: Path) -
     # CORNER HALF
     held = [(label, simulate(f"corner_{label}_code{result.code:02d}", header_path, iph, result.code))
             for label, iph in HELD_LIGHTS]
-    corner_draw = _same_draw([point for _, point in held], "corner")
+    centred = simulate(f"corner_centred_code{result.code:02d}", header_path, CENTRED_LIGHT_A, result.code,
+                       spot=True)
+    corner_draw = _same_draw([point for _, point in held] + [centred], "corner")
 
     # MISMATCH SHIFT
     shift_typical_mv = shift_corner_mv = 0.0
@@ -261,8 +271,8 @@ def run_bench(root: Path, folder: Path, header_path: Path, netlist_path: Path) -
         corner_off.write_text(without_mismatch(corner_text))
         typical_base = simulate(f"typical_nomm_code{CODE_NEUTRAL:02d}", typical_off, TRIM_LIGHT_A, CODE_NEUTRAL)
         corner_base = simulate(f"corner_nomm_code{result.code:02d}", corner_off, TRIM_LIGHT_A, result.code)
-        shift_typical_mv = 1e3 * (typical_draw - typical_base.delvto)
-        shift_corner_mv = 1e3 * (corner_draw - corner_base.delvto)
+        shift_typical_mv = 1e3 * (typical_draw - typical_base.vdiode)
+        shift_corner_mv = 1e3 * (corner_draw - corner_base.vdiode)
 
     figures = [
         ("untrimmed_px", f"{result.measurements[CODE_NEUTRAL]:.6f}"),
@@ -271,6 +281,7 @@ def run_bench(root: Path, folder: Path, header_path: Path, netlist_path: Path) -
     ]
     figures += [("held_px", f"{point.offset_px:.6f}") for _, point in held]
     figures += [(f"held_{label}_px", f"{point.offset_px:.6f}") for label, point in held]
+    figures.append(("centred_px", f"{centred.offset_px:.6f}"))
     figures += [
         ("mismatch_shift_typical_mv", f"{shift_typical_mv:.6f}"),
         ("mismatch_shift_corner_mv", f"{shift_corner_mv:.6f}"),
@@ -280,7 +291,7 @@ def run_bench(root: Path, folder: Path, header_path: Path, netlist_path: Path) -
     failure = ""
     allowed = max(SHIFT_TOLERANCE * max(abs(shift_typical_mv), abs(shift_corner_mv)), SHIFT_FLOOR_MV)
     if abs(shift_typical_mv - shift_corner_mv) > allowed:
-        failure = (f"the mismatch draw differs between the halves: {DELVTO_PROBE} shifts "
+        failure = (f"the mismatch draw differs between the halves: {PROBE} shifts "
                    f"{shift_typical_mv:.6f} mV on the typical models and {shift_corner_mv:.6f} mV at the corner")
     return figures, failure
 

@@ -116,9 +116,9 @@ def test_model_uniform_deck(run_folder):
     deck = records.model_uniform_deck((ROOT / "benches/uniform.sp").read_text(), corner, 10e-9, 5)
     lines = deck.splitlines()
     assert lines[lines.index(".control") + 1] == f"pre_osdi {(run_folder / 'tt/icentra.osdi').resolve()}"
-    assert ".param iph=1e-08 code=5 vb_first_v=0.25 vb_last_v=0.475" in lines
+    assert ".param iph=1e-08 code=5 spot=0 vb_first_v=0.25 vb_last_v=0.475" in lines
     assert ".param vdd=1.8" in lines
-    assert not any(line.startswith(("let delvto", "print delvto", ".include cells/")) for line in lines)
+    assert not any(line.startswith(("let vdiode", "print vdiode", ".include cells/")) for line in lines)
 
 
 def test_deck_without_its_code_line_fails(run_folder):

@@ -6,7 +6,7 @@ import pytest
 
 from conftest import CASES, PDK_ROOT, ROOT, run_module
 from icentra import trim_bench
-from icentra.trim_bench import (DELVTO_PROBE, BenchError, kit_header, mismatch_enabled, parse_ngspice_log,
+from icentra.trim_bench import (PROBE, BenchError, kit_header, mismatch_enabled, parse_ngspice_log,
                                 render_deck, typical_header, without_mismatch)
 
 STANDIN = CASES / "standin" / "cells"
@@ -23,6 +23,7 @@ def project(tmp_path):
     root = tmp_path / "project"
     (root / "benches").mkdir(parents=True)
     shutil.copy(ROOT / "benches" / "uniform.sp", root / "benches")
+    shutil.copy(ROOT / "benches" / "centroid_wires.spice", root / "benches")
     shutil.copytree(STANDIN, root / "cells")
     netlist = tmp_path / "netlist.spice"
     netlist.write_text("".join((STANDIN / f"{cell}.spice").read_text() for cell in trim_bench.SCHEMATIC_CELLS))
@@ -84,10 +85,10 @@ def test_render_deck_substitutes_every_marker(tmp_path):
     template = (ROOT / "benches" / "uniform.sp").read_text()
     deck = render_deck(template, tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", 1e-9, 7)
     lines = deck.splitlines()
-    assert ".param iph=1e-09 code=7 vb_first_v=0.25 vb_last_v=0.475" in lines
+    assert ".param iph=1e-09 code=7 spot=0 vb_first_v=0.25 vb_last_v=0.475" in lines
     assert f'.include "{(tmp_path / "h.spice").resolve()}"' in lines
     assert f'.include "{(tmp_path / "cells/centroid.spice").resolve()}"' in lines
-    assert f"let delvto = {DELVTO_PROBE}" in lines
+    assert f"let vdiode = {PROBE}" in lines
     assert "set num_threads=1" in lines
     statements = [line for line in lines[1:] if line and not line.startswith("*")]
     assert statements[0] == f'.include "{(tmp_path / "h.spice").resolve()}"'
@@ -105,7 +106,7 @@ def test_render_deck_fails_on_missing_marker(tmp_path):
 def test_log_known_offset():
     point = parse_ngspice_log((CASES / "ngspice_uniform.txt").read_text(), "case")
     assert point.offset_px == pytest.approx(0.25)
-    assert point.delvto == pytest.approx(4.426609367016e-04)
+    assert point.vdiode == pytest.approx(6.358252804938e-01)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -166,8 +167,11 @@ def test_corner_run_on_standin(project, ngspice_kit):
     assert abs(values["residual_px"][0]) <= 0.025
     assert abs(values["untrimmed_px"][0]) > 0.1
     assert len(values["held_px"]) == 3
+    assert len(values["centred_px"]) == 1
     assert values["mismatch_shift_typical_mv"][0] != 0
-    assert values["mismatch_shift_corner_mv"][0] == pytest.approx(values["mismatch_shift_typical_mv"][0], rel=1e-6)
+    # The input diode's voltage follows its threshold draw exactly but for its own DIBL, which
+    # differs a little between the corners (0.02 % here).
+    assert values["mismatch_shift_corner_mv"][0] == pytest.approx(values["mismatch_shift_typical_mv"][0], rel=1e-3)
 
 
 @pytest.mark.ngspice
@@ -186,6 +190,8 @@ def test_known_offset_without_mismatch(project, ngspice_kit):
     assert values["code"] == [20]
     assert values["residual_px"] == [pytest.approx(0.0, abs=1e-4)]
     assert values["held_px"] == [pytest.approx(0.0, abs=1e-3)] * 3
+    # Two pixels alone see the same 3 mV, so the stand-in's centred spot reads the trimmed code's residual.
+    assert values["centred_px"] == [pytest.approx(0.0, abs=1e-3)]
     assert values["mismatch_shift_typical_mv"] == values["mismatch_shift_corner_mv"] == [0.0]
 
 

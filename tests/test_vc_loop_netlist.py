@@ -2,6 +2,7 @@ from conftest import ROOT
 
 CELLS = ROOT / "cells"
 BENCH = ROOT / "benches" / "vc_loop.sp"
+WIRES = ROOT / "benches" / "centroid_wires.spice"  # the other decks' top-level wire loads, on xdut's nets
 BENCH_NETS = {"vss": "0"}
 GATE_PORT = "vc"  # the core pin that the bench moves to vcg for the injection
 
@@ -57,6 +58,9 @@ def expected_parts():
         if cell == "core":
             nodes[gate] = "vcg"
         flat[name] = cell, nodes
+    for scope, words in statements(WIRES):
+        cell, nodes = part(words)
+        flat[words[0]] = cell, [node.removeprefix("xdut.") for node in nodes]
     return flat
 
 

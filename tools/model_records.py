@@ -156,8 +156,8 @@ def replace_lines(template: str, edits: list[tuple[str, list[str]]], source: Pat
 
 
 def uniform_light_edits(iph: float, code: int) -> list[tuple[str, list[str]]]:
-    return [(r"^\.param\s+iph=\S+\s+code=\S+\s+vb_first_v=\S+\s+vb_last_v=\S+\s*$",
-             [f".param iph={iph:.6g} code={code} vb_first_v={VB_FIRST_V} vb_last_v={VB_LAST_V}"])]
+    return [(r"^\.param\s+iph=\S+\s+code=\S+\s+spot=\S+\s+vb_first_v=\S+\s+vb_last_v=\S+\s*$",
+             [f".param iph={iph:.6g} code={code} spot=0 vb_first_v={VB_FIRST_V} vb_last_v={VB_LAST_V}"])]
 
 
 def model_uniform_deck(template: str, corner: Corner, iph: float, code: int) -> str:
@@ -165,8 +165,9 @@ def model_uniform_deck(template: str, corner: Corner, iph: float, code: int) -> 
         (r"^\.include\s+header\.spice\s*$", [f".param vdd={corner.vdd}"]),
         (r"^\.include\s+netlist\.spice\s*$", [f'.include "{corner.cell.resolve()}"']),
         (r"^\.include\s+cells/centroid\.spice\s*$", []),
-        (r"^let\s+delvto\s*=.*$", []),
-        (r"^print\s+delvto\s*$", []),
+        (r"^\.include\s+benches/centroid_wires\.spice\s*$", []),
+        (r"^let\s+vdiode\s*=.*$", []),
+        (r"^print\s+vdiode\s*$", []),
     ] + uniform_light_edits(iph, code)
     return _load_model(replace_lines(template, edits, UNIFORM_DECK), corner.osdi)
 
@@ -176,8 +177,10 @@ def transistor_uniform_deck(template: str, corner: Corner, iph: float, code: int
         (r"^\.include\s+header\.spice\s*$", [f'.include "{corner.header.resolve()}"']),
         (r"^\.include\s+netlist\.spice\s*$", [f'.include "{corner.netlist.resolve()}"']),
         (r"^\.include\s+cells/centroid\.spice\s*$", [f'.include "{(ROOT / "cells/centroid.spice").resolve()}"']),
-        (r"^let\s+delvto\s*=.*$", []),
-        (r"^print\s+delvto\s*$", []),
+        (r"^\.include\s+benches/centroid_wires\.spice\s*$",
+         [f'.include "{(ROOT / "benches/centroid_wires.spice").resolve()}"']),
+        (r"^let\s+vdiode\s*=.*$", []),
+        (r"^print\s+vdiode\s*$", []),
     ] + uniform_light_edits(iph, code)
     return replace_lines(template, edits, UNIFORM_DECK)
 

@@ -36,14 +36,15 @@ btail15 tail15 vss v=v(ref)-v(ph15)
 rph16 ref ph16 1meg
 btail16 tail16 vss v=v(ref)-v(ph16)
 
-* BIAS
-rbias ibias vss 700k
+* SUPPLY
 rvdd vdd vss 1meg
 
 * CORE AND TRIM
 xcore tail1 tail2 tail3 tail4 tail5 tail6 tail7 tail8 tail9 tail10 tail11 tail12 tail13 tail14 tail15 tail16 vb_first vb_last vc ndiode vss core
 xdac ndiode vc trim0 trim1 trim2 trim3 trim4 vss trim_dac
 
-* FIRST MIRROR
-xtia1 ph1 vss ref ref ref vdd vss tia
+* BIAS
+* Last, so that its one device takes the mismatch draw after the summer's and the DAC's.
+xbias ibias ref ref ref vdd vss bias
+
 .ends centroid

@@ -1,0 +1,74 @@
+Icentra two spots far apart, 70 nA on pixel 2 and 10 to 90 nA on pixel 15
+.include cells/centroid.spice
+.include benches/centroid_wires.spice
+
+* SUPPLY AND REFERENCES
+vdd vdd 0 {vdd}
+vfirst first 0 0.250
+rfirst first vb_first 100
+vlast last 0 0.475
+rlast last vb_last 100
+ibias 0 ibias 1u
+rbias ibias 0 100meg
+
+* TRIM AT MID-SCALE
+vhigh high 0 {vdd}
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 0 1k
+rtrim3 trim3 0 1k
+rtrim4 trim4 high 1k
+
+* CHANNEL
+xdut ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 vb_first vb_last vc trim0 trim1 trim2 trim3 trim4 ibias vdd 0 centroid
+cload vc 0 1p
+
+* PHOTODIODES
+iph1 ph1 0 dc 0
+cph1 ph1 0 200f
+iph2 ph2 0 dc 70n
+cph2 ph2 0 200f
+iph3 ph3 0 dc 0
+cph3 ph3 0 200f
+iph4 ph4 0 dc 0
+cph4 ph4 0 200f
+iph5 ph5 0 dc 0
+cph5 ph5 0 200f
+iph6 ph6 0 dc 0
+cph6 ph6 0 200f
+iph7 ph7 0 dc 0
+cph7 ph7 0 200f
+iph8 ph8 0 dc 0
+cph8 ph8 0 200f
+iph9 ph9 0 dc 0
+cph9 ph9 0 200f
+iph10 ph10 0 dc 0
+cph10 ph10 0 200f
+iph11 ph11 0 dc 0
+cph11 ph11 0 200f
+iph12 ph12 0 dc 0
+cph12 ph12 0 200f
+iph13 ph13 0 dc 0
+cph13 ph13 0 200f
+iph14 ph14 0 dc 0
+cph14 ph14 0 200f
+iph15 ph15 0 pwl(0 10n 149u 10n 150u 20n 299u 20n 300u 30n 449u 30n 450u 40n 599u 40n 600u 50n 749u 50n 750u 60n 899u 60n 900u 70n 1049u 70n 1050u 80n 1199u 80n 1200u 90n)
+cph15 ph15 0 200f
+iph16 ph16 0 dc 0
+cph16 ph16 0 200f
+
+.control
+set num_threads=1
+save v(vc)
+tran 0.5u 1350u
+echo "centroid_ends vb_first=2.50000e-01 vb_last=4.75000e-01"
+let k = 1
+while k <= 9
+  let tk = k*150u - 2u
+  meas tran vck find v(vc) at=$&tk
+  let i15 = k*10n
+  echo "centroid_step $&k vc=$&vck lit=2:7.00000e-08,15:$&i15"
+  let k = k + 1
+end
+.endc
+.end
