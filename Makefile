@@ -1,5 +1,6 @@
 SIGNOFF  ?= signoff
 PYTHON   ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIG   := signoff/icentra.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEED     ?= 7
@@ -28,10 +29,14 @@ bench: $(GDS)
 build/layout/%.gds: layout/%.py layout/mos.py
 	$(PYTHON) layout/$*.py $@
 
-$(TOP_GDS) $(TOP_LEF) &: layout/centroid.py layout/mos.py $(GDS)
-	$(PYTHON) layout/centroid.py $(TOP_GDS) $(TOP_LEF)
+$(TOP_GDS): layout/centroid.py layout/mos.py $(GDS)
+	$(PYTHON) layout/centroid.py $@
 
-layout: $(GDS) $(TOP_GDS)
+# LEF abstract of the channel for the integrator, written by Magic from the GDS
+$(TOP_LEF): $(TOP_GDS) layout/lef.tcl
+	GDS=$(TOP_GDS) LEF=$@ magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lef.tcl
+
+layout: $(GDS) $(TOP_GDS) $(TOP_LEF)
 	@for block in $(BLOCKS) channel; do \
 		echo "== signoff run signoff/$$block.toml --only drc,lvs,pex"; \
 		$(SIGNOFF) run signoff/$$block.toml --only drc,lvs,pex || exit 1; \
@@ -47,7 +52,7 @@ $(MODEL_OSDI): model/icentra.va
 model: $(MODEL_OSDI) $(GDS)
 	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot
 
-test: pytest $(GDS) $(TOP_GDS) $(MODEL_OSDI) signoff pending
+test: pytest $(GDS) $(TOP_GDS) $(TOP_LEF) $(MODEL_OSDI) signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
