@@ -4,9 +4,9 @@
 * The load is a diode in the same PMOS as M5, so the stage current follows iph (about
 * 8 iph) and its output pole follows gm5. M1's drain goes straight to vdd, because
 * only the M2 side needs a load.
-xm1 vdd ph src vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gm/id near 22 at 1 uA; 4 um2 keeps the gate on ph to a few fF
-xm2 gate vref src vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matched to M1
-xm4 gate gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ W/L 8 against M5's 1, so M2 stays under the 2 uA tail at 100 nA
+xm1 vdd ph src vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two 2 um fingers, interdigitated with M2; gm/id near 22 at 1 uA, 4 um2 keeps the gate on ph to a few fF
+xm2 gate vref src vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matched to M1
+xm4 gate gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ W/L 8 against M5's 1, so M2 stays under the 2 uA tail at 100 nA; four 2 um fingers as drawn, 6 deg more margin than one 8 um finger in the kit's models
 
 * TAIL
 xm7 src ncas nt vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ cascode, twice the bias reference cascode
@@ -29,8 +29,5 @@ xm9 lk nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.5
 xm10 lk lk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ leaker mirror diode
 xm11 gate lk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ leaker; L 8 gives 3.5 to 8 nA over the corners, near M2's 8 nA at 1 nA
 xm12 ph ph vref vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ clamp; W 0.5, because the models fail to converge at 0.42/20 at ss_cold
-
-cwgate gate vss 5f  $ wire estimate
-cwph ph vss 10f  $ wire estimate
 
 .ends tia
