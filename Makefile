@@ -10,7 +10,7 @@ GDS      := $(BLOCKS:%=build/layout/%.gds)
 TOP_GDS  := build/layout/centroid.gds
 TOP_LEF  := build/layout/centroid.lef
 
-.PHONY: typical trim test pytest signoff pending gmid diffuser tia_step bench layout layout_plot crossings model records datasheet
+.PHONY: typical trim test pytest signoff pending gmid diffuser tia_step bench layout layout_plot wires crossings model records datasheet
 
 # one spot stepped across the sixteen pixels at typical
 typical: $(GDS)
@@ -31,6 +31,14 @@ build/layout/%.gds: layout/%.py layout/mos.py
 
 $(TOP_GDS): layout/centroid.py layout/mos.py $(GDS)
 	$(PYTHON) layout/centroid.py $@
+
+# top-level wire loads of the models configuration, from the drawn channel's extraction less
+# the blocks' own
+wires: $(GDS) $(TOP_GDS) $(TOP_LEF)
+	@for config in $(BLOCKS) channel; do \
+		$(SIGNOFF) run signoff/$$config.toml --only pex || exit 1; \
+	done
+	$(PYTHON) tools/top_wires.py
 
 # LEF abstract of the channel for the integrator, written by Magic from the GDS
 $(TOP_LEF): $(TOP_GDS) layout/lef.tcl

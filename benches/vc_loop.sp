@@ -76,9 +76,28 @@ xcore tail1 tail2 tail3 tail4 tail5 tail6 tail7 tail8 tail9 tail10 tail11 tail12
 xdac ndiode vc trim0 trim1 trim2 trim3 trim4 0 trim_dac
 
 * WIRING
-cw_vref vref 0 30f
-cw_nbias nbias 0 30f
-cw_ncas ncas 0 30f
+* The top-level wire loads of benches/centroid_wires.spice, on this deck's own nets
+cw_nbias nbias 0 0.72f
+cw_ncas ncas 0 0.79f
+cw_ndiode ndiode 0 4.54f
+cw_tail1 tail1 0 0.80f
+cw_tail2 tail2 0 0.53f
+cw_tail3 tail3 0 0.53f
+cw_tail4 tail4 0 0.53f
+cw_tail5 tail5 0 0.53f
+cw_tail6 tail6 0 0.53f
+cw_tail7 tail7 0 0.53f
+cw_tail8 tail8 0 0.53f
+cw_tail9 tail9 0 0.53f
+cw_tail10 tail10 0 0.53f
+cw_tail11 tail11 0 0.53f
+cw_tail12 tail12 0 0.53f
+cw_tail13 tail13 0 0.53f
+cw_tail14 tail14 0 0.53f
+cw_tail15 tail15 0 0.53f
+cw_tail16 tail16 0 0.53f
+cw_vref vref 0 0.56f
+cw_vc vc 0 13.22f
 
 * LOAD
 cload vc 0 1p

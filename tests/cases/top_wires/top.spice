@@ -1,0 +1,4 @@
+.subckt centroid in vc vss
+xa in mid vss block
+xb mid vc vc vss other
+.ends centroid
