@@ -97,7 +97,7 @@ CROSSINGS_LOG     := build/crossings
 # One call a bench covers all four corners, so no two runs share a run folder. signoff sim
 # takes no single mismatch sample (--samples is 0 or at least 2), so trim runs the first two.
 # signoff sim exits 1 on a missed row as well as on an error, and either fails the target.
-crossings:
+crossings: $(GDS)
 	@mkdir -p $(CROSSINGS_LOG)
 	@rm -f $(CROSSINGS_LOG)/*.log
 	@date > $(CROSSINGS_LOG)/date.txt
@@ -112,7 +112,7 @@ crossings:
 	| xargs -P 3 -L 1 sh -c ' \
 		bench=$$1; shift; \
 		log=$(CROSSINGS_LOG)/$$bench.log; \
-		command="$(SIGNOFF) sim $(CROSSINGS_CONFIG) $$bench --corner $(CROSSINGS_CORNERS) --schematic -j 1 $$*"; \
+		command="$(SIGNOFF) sim $(CROSSINGS_CONFIG) $$bench --corner $(CROSSINGS_CORNERS) -j 1 $$*"; \
 		echo "== $$command" > $$log; \
 		echo "== $$bench started"; \
 		$$command >> $$log 2>&1 || { echo "== $$bench exited $$?, see $$log"; exit 1; }' crossing \

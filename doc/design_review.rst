@@ -179,3 +179,70 @@ plan (copy ratio 4, the drawn core, the model) was read by a reviewer who had no
        the copy ratio, the summer ratio and that error.
      - ``model_copy_ratio``, ``model_summer_ratio``, ``model_two_spot``; planted fault
        ``tia_m6_three_units`` (M6 as three units) fails ``model_copy_ratio``
+
+Review of the drawn core and the model
+--------------------------------------
+
+The channel with its core drawn and its model was run in a clean clone and set against cases
+the project did not hold, and the plan for the whole channel drawn and the window mode was read
+by a reviewer who had no part in it. The first three findings come from those runs, the last
+three from the reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 10 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The crossings predate the dark clamp
+     - ``doc/crossings.md`` read the TIA's margin at 80.6 to 83.5 degrees, while the dark clamp
+       added later moved the worst margin at the sign-off corners from 78.8 to 75.3 degrees.
+     - stale record
+     - ``make crossings`` runs again on the channel as drawn, every block from its extraction,
+       and the record is rewritten from that run.
+     - ``doc/crossings.md``
+   * - A centred spot is not nulled by the uniform trim
+     - Twenty samples at tt: the offset of a centred spot minus the offset under uniform light
+       has a sigma near 0.1 px and reaches 0.26 px, because uniform light averages all sixteen
+       pairs' offsets while a spot sees two to four.
+     - costs tracking accuracy
+     - The trim bench reads a spot on pixels 8 and 9 at 10 nA each at the held code on every
+       sample and prints its offset. A smaller pair offset is the lever if the figure is to
+       fall, and no attempt was made in this change.
+     - stretch row ``centred_spot_offset`` (three sigma of 20 samples, every corner) with its
+       goal; the datasheet's trim section
+   * - Two spots far apart exceed 0.5 px
+     - Two spots 13 to 15 px apart with intensities 1 to 3 read up to 0.88 px from their
+       intensity-weighted mean, because each pair is linear for about 8 px either side of its
+       tap.
+     - costs the headline
+     - The table states the weakness in a stretch row. The window mode, which shuts the pixels
+       away from the tracked spot, is the product's answer and is not built yet.
+     - stretch row ``two_spot_wide`` (70 nA on pixel 2, 10 to 90 nA on pixel 15)
+   * - A PMOS pass on M6's gates is in weak inversion at ss_cold
+     - Bandwidth at ss_cold and 11.6 nA: a pass on the gates would see only 0.84 V of drive and
+       put a pole near 5 kHz on M6's gates.
+     - blocks the bandwidth row
+     - The window mode's enable will steer M6's drains into the tail or into vss through a PMOS
+       pair whose sources sit at the tail. It belongs to the window mode, which is not built
+       yet. The drawn TIA joins the M6 drains to tail on one short metal2 run that the pair can
+       later break.
+     - not covered yet; ``signoff/pending`` lists the window mode
+   * - The TIA's circuit faults stop testing once the TIA is drawn
+     - Both TIA faults patched only the schematic, while signoff simulates the extraction of the
+       unpatched layout.
+     - blocks the faults check
+     - Each fault patches ``layout/tia.py`` and ``cells/tia.spice`` alike, with a ``build`` line
+       that redraws the TIA, so LVS matches and the extraction carries the slip.
+     - ``faults`` of ``signoff/icentra.toml`` (``tia_load_swapped``, ``tia_m6_three_units``)
+   * - Ideal wire capacitors remain in the drawn top's schematic
+     - LVS of the drawn channel against ``cells/centroid.spice``, which held ``cw_vref``,
+       ``cw_nbias`` and ``cw_ncas``.
+     - blocks the channel row
+     - ``cells/centroid.spice`` holds instances only. The top level's wire loads sit in
+       ``benches/centroid_wires.spice``, which only the models configuration's decks include,
+       written by ``make wires`` from the extraction of the drawn channel less each block's own.
+     - ``lvs`` and ``channel_function`` of ``signoff/channel.toml``

@@ -70,7 +70,7 @@ def test_writes_datasheet_from_standin_run(tmp_path, run_folder, records):
         assert f"(plots/datasheet_{name}.png)" in text
         assert png_width(path) == 700
         assert path.stat().st_size < 100_000
-    assert "core_layout.png" in text
+    assert "channel_layout.png" in text
     assert "with the core from its extraction and the bias, TIAs and DAC on the schematic" in text
 
 

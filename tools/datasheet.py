@@ -108,10 +108,11 @@ PLOT_RECORDS = {
 }
 
 CELL_WORDS = {"core": "core", "bias": "bias", "tia": "TIAs", "trim_dac": "DAC"}
-NETLIST_MARKERS = {"schematic": "o", "extracted": "s"}
+NETLIST_MARKERS = {"schematic": "o", "extracted": "s", "drawn": "D"}
 NETLIST_WORDS = {
     "schematic": "circles on the schematic",
     "extracted": "squares with the core from its extraction and the other blocks on the schematic",
+    "drawn": "diamonds with every block from its extraction",
 }
 
 
@@ -272,6 +273,8 @@ def bench_source(cells: Path) -> str:
         raise DatasheetError(f"{cells} defines no subcircuit")
     if not extracted:
         return "transistors, every block on the schematic"
+    if not schematic:
+        return "transistors, every block from its extraction"
     words = _words([CELL_WORDS.get(name, name) for name in extracted])
     text = f"transistors, with the {words} from its extraction"
     if schematic:
@@ -632,7 +635,6 @@ class Inputs:
     step_source: str = ""
     hop_source: str = ""
     model_table: str = ""
-    model_core: str = ""
     model_source: str = ""
     large_table: str = ""
     large_source: str = ""
@@ -669,11 +671,6 @@ def gather(run: Run, records_folder: Path, layout_plot: Path, leave_out: dict[st
 
     inputs.model_table = figure_table(run, [(*figure, MODEL_LOG) for figure in MODEL_FIGURES], lambda log: log)
     inputs.model_source = bench_source((run.folder / MODEL_LOG.format(corner=CORNERS[0])).parent / "cells.spice")
-    flags = {bench_figure(run.folder / MODEL_LOG.format(corner=corner), "extracted_core") for corner in CORNERS}
-    if flags - {0.0, 1.0} or len(flags) != 1:
-        raise DatasheetError(f"the model bench's extracted_core reads {sorted(flags)} over the corners, "
-                             "one value of 0 or 1 is expected")
-    inputs.model_core = "its extraction" if flags == {1.0} else "its schematic"
     inputs.large_table = figure_table(run, [(name, about, unit, digits, log)
                                             for log, name, about, unit, digits in LARGE_SIGNAL_FIGURES],
                                       lambda log: log)
@@ -735,6 +732,10 @@ def _core_words(run: Run) -> str:
     schematic = [CELL_WORDS.get(name, name) for name in run.schematic]
     if not extracted:
         return "Every block was simulated from its transistor schematic."
+    if not schematic:
+        return ("Every block (" + _words(extracted) + ") was simulated from its drawn layout, "
+                "extracted by Magic with capacitance, and the top level's wire loads come from the "
+                "extraction of the whole drawn channel.")
     return (f"The {_words(extracted)} was simulated from its drawn layout, extracted by Magic, "
             f"while the {_words(schematic)} are still transistor schematics with "
             "estimated wire loads, which is why signoff words every status \"on the schematic\".")
@@ -810,6 +811,13 @@ def write_datasheet(args, inputs: Inputs) -> str:
     document.add("A higher code lowers vC by about 0.05 px a step, and code 16 gives no correction. "
                  "`make trim SEED=N` is the reference for the tester program. It writes the code and "
                  "the residual of mismatch sample N to `build/trim/seedN/trim.txt`.")
+    held = [value.value for value in run.rows("held_trim_offset")]
+    centred = [value.value for value in run.rows("centred_spot_offset")]
+    document.add("The trim nulls the mean offset of all sixteen pairs, while a spot sees only the two "
+                 f"to four pairs under it. With the code held, uniform light reads {min(held):+.3f} to "
+                 f"{max(held):+.3f} px from the centre on every sample and corner (held_trim_offset), and "
+                 f"a spot on pixels 8 and 9 at 10 nA each reads {min(centred):+.3f} to {max(centred):+.3f} px "
+                 f"at three sigma (centred_spot_offset), both from {run_words}.")
     if "trim" not in leave_out:
         samples = inputs.samples
         codes = sorted({sample.code for sample in samples})
@@ -903,19 +911,23 @@ def write_datasheet(args, inputs: Inputs) -> str:
                  "ports, the TIA with its bias, the DAC), then runs the specification's two-spot case "
                  f"on the compiled model and on the transistors ({inputs.model_source}, {run_words}).")
     document.add(inputs.model_table)
-    document.add(f"At every corner the model was set against transistors with the core from "
-                 f"{inputs.model_core}, and the fits were made on the same netlist. The split is fitted "
+    document.add(f"At every corner the model was set against {inputs.model_source}, and the fits "
+                 "were made on the same netlist. The split is fitted "
                  "over 8 px either side of each tap, and the model continues it by its slope beyond, "
                  "so two spots further apart than 8 px lie outside the fitted range, where the records "
                  "set transistor points beside the model.")
 
     # LAYOUT
     document.add("## Layout")
-    document.add("The core is drawn as one row of 594 um by 24 um, with the sixteen pairs in pixel "
-                 "order over the ladder and the summer at the right end.")
+    document.add("The channel is one macro. The sixteen pairs lie in pixel order over the ladder, "
+                 "with the summer at the right end, and each TIA sits over its pair at the same "
+                 "33.16 um pitch, its tail dropping straight down on metal3. The bias and the DAC "
+                 "sit at the summer's end. Every pin is labelled on metal at the macro's edge, and "
+                 "`make layout` writes a LEF abstract of the macro beside its GDS.")
     if "layout" not in leave_out:
-        document.figure(args.layout_plot, "The drawn core, pictured from its GDS by `make layout_plot`. "
-                        "It shows the layout and belongs to no simulation run.")
+        document.figure(args.layout_plot, "The drawn channel with close views of the first TIA over "
+                        "its pair and of the DAC, pictured from its GDS by `make layout_plot`. It shows "
+                        "the layout and belongs to no simulation run.")
     else:
         document.left_out("layout", leave_out["layout"])
 
@@ -943,7 +955,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--records", type=Path, default=Path("doc/records"), help="folder of the model's records")
     parser.add_argument("--out", type=Path, default=Path("doc/datasheet.md"))
     parser.add_argument("--plots", type=Path, default=Path("doc/plots"))
-    parser.add_argument("--layout-plot", type=Path, default=Path("doc/plots/core_layout.png"))
+    parser.add_argument("--layout-plot", type=Path, default=Path("doc/plots/channel_layout.png"))
     parser.add_argument("--leave-out", action="append", default=[], metavar="PLOT=REASON",
                         help=f"drop one plot, stating why; PLOT is one of {', '.join(PLOTS)}")
     args = parser.parse_args(argv)

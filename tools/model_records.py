@@ -64,9 +64,11 @@ BANDWIDTH_COLUMNS = "corner,iph_na,f3db_khz,source"
 TRIM_COLUMNS = "corner,code,offset_px"
 
 NETLIST_WORDS = {
+    "drawn": "every block extracted by Magic",
     "extracted": "the core extracted by Magic and the bias, TIAs and DAC on the schematic",
     "schematic": "every block on the schematic",
 }
+BLOCKS = ("bias", "tia", "core", "trim_dac")
 
 
 class RecordError(Exception):
@@ -118,6 +120,9 @@ def header_vdd(text: str, source: str) -> float:
 
 
 def netlist_kind(text: str) -> str:
+    if all(re.search(rf"^\*\s*{block}, extracted by Magic\b", text, re.IGNORECASE | re.MULTILINE)
+           for block in BLOCKS):
+        return "drawn"
     return "extracted" if EXTRACTED_CORE.search(text) else "schematic"
 
 

@@ -117,7 +117,8 @@ against the 1 pF load. The pair's diffusers have 1.5 times the input's strength,
 `tools/diffuser_sweep.py` at that tail current for the smallest worst two-spot error over the
 corners (`doc/plots/pair_transfer.png`). The summer's diode is W/L 3, so it stays saturated for one
 1 nA spot at ff_hot. Sixteen unit slices sit on the diode side and the DAC's slices on the vC
-side, so code 16 is exact at every corner.
+side, so code 16 matches the diode side in geometry at every corner. Their drains sit at
+different voltages, which leaves code 16 short by 0.06 to 0.17 LSB (`dac_steps`).
 
 The trim is searched on the typical models at 27 C and 1.8 V under uniform 10 nA light, by
 successive approximation from the MSB followed by the neighbouring codes
@@ -180,21 +181,48 @@ model bench of the whole run behind the datasheet, whose table is the same as th
 
 ## Layout
 
-The core is drawn by `layout/core.py` with gdstk as one row of 594 um by 24 um
-(`doc/plots/core_layout.png`, made by `make layout_plot`).
+Every block is drawn by its own gdstk script in `layout/`, and the scripts share one MOS
+drawing function (`layout/mos.py`). `layout/centroid.py` places the drawn blocks into one macro
+of 726 um by 58 um (`doc/plots/channel_layout.png`, made by `make layout_plot`), and Magic
+writes its LEF abstract (`build/layout/centroid.lef`). Every pin is labelled on metal at the
+macro's edge: ph1 to ph16 on metal3 at the top, trim0 to trim4, vb_first, vb_last and ibias on
+metal3 at the bottom, and vc, vdd and vss on metal2 at the left.
 
-- The pairs sit in pixel order at a pitch of 33.16 um, each in its own n-well tied to its tail.
-  Each input is two 10 um fingers in an ABBA pattern, flanked by the diffusers, with a dummy
-  finger shorted to the tail at each end of the pair.
+- The core is one row. The pairs sit in pixel order at a pitch of 33.16 um, each in its own
+  n-well tied to its tail. Each input is two 10 um fingers in an ABBA pattern, flanked by the
+  diffusers, with a dummy finger shorted to the tail at each end of the pair.
 - The fifteen ladder bars (1.41 um by 28 um) lie end to end under the pair row, with a dummy bar
   tied to vss at each end. Each junction then sits under its pair and reaches the tap gate by
   one straight metal1 wire. We chose this over bars side by side, which the plan named, to
   avoid sixteen tap wires along the row. A linear gradient of sheet resistance bows the taps
   by one eighth of the end-to-end change, about 0.02 px for 1 % across the 560 um (a hand
   estimate, not simulated).
-- The summer sits at the right end as D A B B A D, each device two 8.625 um fingers.
-- vc, vcd and ndiode run along the row on metal2, and every port is labelled on metal in the
-  top cell.
+- The summer sits at the right end of the row as D A B B A D, each device two 8.625 um fingers.
+- The sixteen TIAs abut in a row above the pairs at the same pitch, so their vdd, vss, vref,
+  nbias and ncas rails join along the row, and each tail drops straight down on metal3 onto its
+  pair's tail track. In a TIA, M5 and the four M6 units stand in one row as dummy, 6a, 6b, M5,
+  6c, 6d, dummy, with M5 on its own diffusion at the M6 centroid. M1 and M2 are interdigitated
+  and M4 is four 2 um fingers.
+- The bias sits at the end of the TIA row with its vref, ncas and nbias tracks in line with the
+  rails. Each diode stands beside its copies, and the vref stack is drawn common-centroid.
+- The DAC sits right of the summer on the core's ndiode and vc buses. Its 47 units and their
+  dummy ring form a 9 by 9 array, every bit and the sixteen diode-side units placed
+  symmetrically about the centre unit, with the five switches below.
+
+Each drawn block has a configuration of its own with DRC, LVS and one row of its function:
+
+| Block | Configuration | Row | Worst, run | Area |
+|---|---|---|---|---|
+| TIA | `signoff/tia.toml` | loop phase margin, 1 to 100 nA (the specification's limit, 45 deg) | RESULT_TIA | RESULT_TIA_AREA |
+| bias | `signoff/bias.toml` | tail current given to a TIA, 1.6 to 2.6 uA | RESULT_BIAS | RESULT_BIAS_AREA |
+| DAC | `signoff/trim_dac.toml` | every code step within 0.5 LSB of one diode-side unit | RESULT_DAC | RESULT_DAC_AREA |
+| core | `signoff/core.toml` | straddle on the core alone (the specification's limit, 0.3 px) | RESULT_CORE | RESULT_CORE_AREA |
+| channel | `signoff/channel.toml` | one 10 nA spot across the sixteen pixels on the whole extraction (0.3 px) | RESULT_CHANNEL | RESULT_CHANNEL_AREA |
+
+The top level's own wiring loads the models configuration's decks through
+`benches/centroid_wires.spice`, which `make wires` writes from the extraction of the drawn
+channel less each block's own extraction. It adds 4.5 fF to ndiode, 13 fF to vc and under
+1 fF to each tail and bias line.
 
 ## Use
 
@@ -204,8 +232,9 @@ The core is drawn by `layout/core.py` with gdstk as one row of 594 um by 24 um
 | `make trim SEED=7` | trim search on mismatch sample 7 at typical; code and residual in `build/trim/seed7/trim.txt` |
 | `make bench BENCH=two_spot CORNER=ss_cold` | one bench at one corner |
 | `make test` | the test command: pytest, then `signoff run` on each configuration in `signoff/`, then the open items |
-| `make layout` | draws the core into `build/layout/core.gds` and runs DRC, extraction and LVS through signoff |
-| `make layout_plot` | the picture of the drawn core, `doc/plots/core_layout.png` |
+| `make layout` | draws every block and the channel into `build/layout/`, writes the LEF, and runs DRC, extraction and LVS of each through signoff |
+| `make layout_plot` | the picture of the drawn channel, `doc/plots/channel_layout.png` |
+| `make wires` | the top-level wire loads of `benches/centroid_wires.spice`, from the extractions |
 | `make crossings` | the shortest benches at the crossings of the specification's ranges, outside CI (`doc/crossings.md`) |
 | `make tia_step` | closed-loop step of one TIA at 100 nA, the cross-check of `tia_loop` |
 | `make model` | compiles the Verilog-A model with OpenVAF, then fits it and sets it against the transistors at every corner |
@@ -228,9 +257,9 @@ which `make test` prints.
 | `benches/` | ngspice decks, one a row, and the trim search's deck |
 | `icentra/` | error extraction, trim search, post scripts, the trim and model command benches and the model's fits |
 | `model/` | the Verilog-A model of the channel |
-| `layout/` | the gdstk script that draws the core |
-| `signoff/` | configurations of the channel and of the drawn core, exact copies of the locked limits, the pending list |
+| `layout/` | the gdstk scripts of every block and of the channel, the shared MOS drawing function, the LEF script |
+| `signoff/` | the models configuration of the channel, a configuration of each drawn block and of the whole drawn channel, exact copies of the locked limits, the pending list |
 | `crossings/` | the configuration of the crossing corners, run outside CI |
-| `tools/` | gm/ID sweep, diffuser sweep, layout picture, the model's records, the datasheet generator |
+| `tools/` | gm/ID sweep, diffuser sweep, layout picture, top-level wire loads, the model's records, the datasheet generator |
 | `doc/` | datasheet, design review, crossing record, dark clamp note, failure notes, the model's records, plots |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
