@@ -20,7 +20,7 @@ xmc ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.145 as=0.145 pd=1.5
 * PHOTODIODE REFERENCE
 * Two stacked diodes track the TIA input's VGS over corners, so the pair's common
 * source stays near 0.4 V, between the tail's headroom and M2's.
-xmv1 vref vref nv vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ input replica at lower density, vref about 0.59 V above nv
-xmv0 nv nv vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ wide diode, nv near 0.46 V at 0.24 uA
+xmv1 vref vref nv vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ input replica at lower density, vref about 0.59 V above nv; two 4 um fingers as drawn
+xmv0 nv nv vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wide diode, nv near 0.46 V at 0.24 uA; four 4 um fingers as drawn
 
 .ends bias
