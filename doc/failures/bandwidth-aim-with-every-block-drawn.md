@@ -18,8 +18,7 @@ tracks along its seven unit rows, beside about 4 pF of gates. The core's buses h
 
 ## Fix
 
-None in this change. The DAC's wiring could be cut by feeding each row's gate strap from the
-ndiode bus at its middle and dropping the ndiode track from rows without a diode-side unit, which
-would bring back at most the 4 kHz above, still short of 60 kHz. The larger share is the
-sixteen diode-side units and 31 switched units themselves, whose gates double the summer's
-diode capacitance, so the aim needs a smaller DAC unit or a summer of smaller area.
+None in this change, and the stretch row holds with 8 % to spare. Redrawing the DAC with less
+wiring on ndiode would bring back at most the 4 kHz above, still short of 60 kHz. The larger
+share is the DAC's 47 unit gates themselves, which double the capacitance of the summer's
+diode, so the aim needs a DAC unit or a summer of smaller area.
