@@ -21,8 +21,9 @@ there in full, and these runs are not part of CI.
 
 ## Running
 
-`make crossings` runs one `signoff sim` a bench on the schematics, with all four corners in
-the same call, and up to three benches at a time on one core each. The benches are:
+`make crossings` runs one `signoff sim` a bench with all four corners in the same call, and up
+to three benches at a time on one core each. Every block is simulated from its extraction, as in
+the sign-off run. The benches are:
 
 - `tia_loop` at 1 nA and 100 nA of photocurrent
 - `vc_loop` under uniform light of 1 nA and 100 nA a pixel
@@ -37,67 +38,69 @@ never one. They are the first two of the fixed-seed draw. Each bench's output go
 
 ## Results
 
-All figures below are from `make crossings` (signoff sim on the schematic) of
-Sun Dec 20 22:14 UTC 2026, with the core as one cell. Two earlier runs that day (22:00 and
-22:08), made before the core became one cell, printed the same figures. Every row was met at
-every crossing, and no run failed.
+All figures below are from `make crossings` of Mon Dec 21 03:13 UTC 2026, on the channel as
+drawn (bias, TIAs, core and DAC from their extractions, the top level's wire loads from the
+drawn channel), with the dark clamp in every TIA. Every row was met at every crossing, and no
+run failed. The run took 7 min 41 s.
 
 | Figure | Row | Limit | ff_hot_low_vdd | ss_cold_high_vdd | ss_cold_passives_low | ff_hot_passives_high | Status |
 |---|---|---|---|---|---|---|---|
-| TIA phase margin, 1 nA (deg) | tia_phase_margin | at least 45 | 83.49 | 82.43 | 82.49 | 83.46 | met |
-| TIA phase margin, 100 nA (deg) | tia_phase_margin | at least 45 | 82.08 | 80.60 | 80.70 | 81.99 | met |
-| Centroid loop phase margin, 1 nA (deg) | centroid_loop_phase_margin | at least 45 | 83.67 | 85.73 | 85.75 | 83.65 | met |
-| Centroid loop phase margin, 100 nA (deg) | centroid_loop_phase_margin | at least 45 | 69.97 | 70.34 | 71.30 | 69.03 | met |
-| Two-spot worst error (px) | two_spot_error | at most 0.5 | 0.0759 | 0.1421 | 0.1448 | 0.0740 | met |
-| Dim spot worst error (px) | dim_spot_position | at most 0.5 | 0.2574 | 0.1846 | 0.1795 | 0.2633 | met |
-| Bandwidth, 11.6 nA with 3.1 nA (kHz) | bandwidth | at least 20 | 69.75 | 73.27 | 73.13 | 69.92 | met |
-| Bandwidth, 11.6 nA with 3.1 nA (kHz) | bandwidth_stretch | at least 50 | 69.75 | 73.27 | 73.13 | 69.92 | met (stretch) |
-| Bandwidth, 2.2 nA with 2.0 nA (kHz) | bandwidth_low_light | at least 8.6 | 14.24 | 15.46 | 15.45 | 14.27 | met |
-| Residual after trim, sample 1 (px) | trimmed_offset | within ±0.06 | 0.0025 | 0.0025 | 0.0025 | 0.0025 | met |
-| Residual after trim, sample 2 (px) | trimmed_offset | within ±0.06 | −0.0137 | −0.0137 | −0.0137 | −0.0137 | met |
-| Held-code offset, sample 1 (px) | held_trim_offset | within ±0.3 | −0.1156 | 0.0593 | 0.0581 | −0.1153 | met |
-| Held-code offset, sample 2 (px) | held_trim_offset | within ±0.3 | −0.0964 | −0.0528 | −0.0532 | −0.0961 | met |
-| Untrimmed offset, mean ± 3 sigma of 2 samples (px) | untrimmed_offset | within ±0.5 | −0.178 to 0.252 | −0.178 to 0.252 | −0.178 to 0.252 | −0.178 to 0.252 | met (stretch) |
+| TIA phase margin, 1 nA (deg) | tia_phase_margin | at least 45 | 84.95 | 81.19 | 81.34 | 84.91 | met |
+| TIA phase margin, 100 nA (deg) | tia_phase_margin | at least 45 | 86.85 | 86.08 | 86.24 | 86.71 | met |
+| Centroid loop phase margin, 1 nA (deg) | centroid_loop_phase_margin | at least 45 | 85.92 | 88.00 | 88.01 | 85.91 | met |
+| Centroid loop phase margin, 100 nA (deg) | centroid_loop_phase_margin | at least 45 | 73.06 | 73.56 | 74.42 | 72.22 | met |
+| Two-spot worst error (px) | two_spot_error | at most 0.5 | 0.0813 | 0.1487 | 0.1515 | 0.0793 | met |
+| Dim spot worst error (px) | dim_spot_position | at most 0.5 | 0.2708 | 0.1899 | 0.1942 | 0.2669 | met |
+| Bandwidth, 11.6 nA with 3.1 nA (kHz) | bandwidth | at least 20 | 54.05 | 55.53 | 55.48 | 54.09 | met |
+| Bandwidth, 11.6 nA with 3.1 nA (kHz) | bandwidth_stretch | at least 50 | 54.05 | 55.53 | 55.48 | 54.09 | met (stretch) |
+| Bandwidth, 2.2 nA with 2.0 nA (kHz) | bandwidth_low_light | at least 8.6 | 11.25 | 12.11 | 12.11 | 11.25 | met |
+| Residual after trim, sample 1 (px) | trimmed_offset | within ±0.06 | −0.0198 | −0.0198 | −0.0198 | −0.0198 | met |
+| Residual after trim, sample 2 (px) | trimmed_offset | within ±0.06 | 0.0171 | 0.0171 | 0.0171 | 0.0171 | met |
+| Held-code offset, sample 1 (px) | held_trim_offset | within ±0.3 | −0.1258 | −0.0561 | −0.0566 | −0.1254 | met |
+| Held-code offset, sample 2 (px) | held_trim_offset | within ±0.3 | −0.0790 | 0.0877 | 0.0863 | −0.0787 | met |
+| Untrimmed offset, mean ± 3 sigma of 2 samples (px) | untrimmed_offset | within ±0.5 | −0.246 to 0.345 | −0.246 to 0.345 | −0.246 to 0.345 | −0.246 to 0.345 | met (stretch) |
+| Centred spot at the held code, mean ± 3 sigma of 2 samples (px) | centred_spot_offset | within ±0.3 | −0.148 to 0.020 | −0.067 to 0.067 | −0.067 to 0.067 | −0.148 to 0.020 | met (stretch) |
 
 The held-code figure is the largest of the three lights (1, 10 and 100 nA uniform) on that
 sample. The trim is searched at typical by design, so the residual and the untrimmed offset are
-the same at every corner and only the held code sees the crossing. The untrimmed figure from two
-samples says little and is listed only because the row is printed.
+the same at every corner and only the held code sees the crossing. The untrimmed and centred
+figures from two samples say little and are listed only because the rows are printed.
 
 ## Against the sign-off corners
 
-To see whether ss_cold and ff_hot still bound the channel, we ran the same benches at those two
-corners by hand (`signoff sim crossings/crossings.toml BENCH --corner ss_cold,ff_hot
---schematic` with the same options, Sun Dec 20 22:19 UTC 2026, on the same tree as the run
-above).
+To see whether ss_cold and ff_hot still bound the channel, we set the crossings against the
+same benches at those two corners from `signoff sim signoff/icentra.toml` on the same drawn
+blocks (Mon Dec 21 02:58 UTC 2026).
 
 | Row | Worst at the crossings | Where | Worst at ss_cold and ff_hot | Where |
 |---|---|---|---|---|
-| tia_phase_margin | 80.60 deg | ss_cold_high_vdd, 100 nA | 80.70 deg | ss_cold, 100 nA |
-| centroid_loop_phase_margin | 69.03 deg | ff_hot_passives_high, 100 nA | 69.95 deg | ff_hot, 100 nA |
-| two_spot_error | 0.1448 px | ss_cold_passives_low | 0.1426 px | ss_cold |
-| dim_spot_position | 0.2633 px | ff_hot_passives_high | 0.2674 px | ff_hot |
-| bandwidth | 69.75 kHz | ff_hot_low_vdd | 69.91 kHz | ff_hot |
-| bandwidth_low_light | 14.24 kHz | ff_hot_low_vdd | 14.27 kHz | ff_hot |
-| held_trim_offset | −0.1156 px | ff_hot_low_vdd, sample 1 | −0.1153 px | ff_hot, sample 1 |
+| tia_phase_margin | 81.19 deg | ss_cold_high_vdd, 1 nA | 81.34 deg | ss_cold, 1 nA |
+| centroid_loop_phase_margin | 72.22 deg | ff_hot_passives_high, 100 nA | 73.04 deg | ff_hot, 100 nA |
+| two_spot_error | 0.1515 px | ss_cold_passives_low | 0.1493 px | ss_cold |
+| dim_spot_position | 0.2708 px | ff_hot_low_vdd | 0.2711 px | ff_hot |
+| bandwidth | 54.05 kHz | ff_hot_low_vdd | 54.08 kHz | ff_hot |
+| bandwidth_low_light | 11.25 kHz | ff_hot_low_vdd | 11.25 kHz | ff_hot |
 
-The crossings give a new worst case for six of the seven rows, but by at most 0.9 degree,
-0.002 px and 0.16 kHz. Every row keeps at least 24 degrees, 0.18 px and 5.6 kHz of margin. We
-read this as follows:
+The crossings give a new worst case for five of the six rows, by at most 0.8 degree, 0.003 px
+and 0.03 kHz, and every row keeps at least 27 degrees, 0.23 px and 2.6 kHz of margin. The
+reading of the earlier run on the schematics still holds:
 
 - The supply barely matters. Both loops run on currents set by the photocurrent and the 1 uA
-  bias, not on vdd. Moving the supply across its range shifts a phase margin by 0.11 degree,
-  the bandwidth by 0.16 kHz and a position error by 0.01 px at most.
-- The ladder is the only kit passive in the channel. The bench loads and photodiode
-  capacitances are ideal, and bias and tia contain no resistor or capacitor, so the TIA
-  figures at ss_cold_passives_low equal those at ss_cold. The ladder taps are set by ratio, so
-  positions move by under 0.005 px. The largest shift is the centroid loop margin at 100 nA,
-  which loses 0.9 degree with high resistors (ff_hot_passives_high) and gains 0.9 degree with
-  low ones (ss_cold_passives_low). We did not look further into how the ladder enters the loop.
+  bias, not on vdd. Moving the supply across its range shifts a phase margin by under 0.15
+  degree, the bandwidth by 0.05 kHz and a position error by 0.001 px at most.
+- The drawn blocks add wiring capacitance that follows the cap corner, and the ladder is the
+  only kit resistor. The TIA figures at ss_cold_passives_low equal those at ss_cold to the
+  last digit. The largest shift is again the centroid loop margin at 100 nA, which loses
+  0.8 degree with high passives (ff_hot_passives_high) and gains 0.8 degree with low ones
+  (ss_cold_passives_low).
+
+The previous record of these crossings, made on the schematics before the dark clamp, read the
+TIA's margin at 80.6 to 83.5 degrees. With the clamp and the drawn TIA it reads 81.2 to 86.8
+degrees here.
 
 ## Not covered
 
-These are single runs on the schematics, not a sign-off. The following were not run at the
-crossings: the scan, straddle, supply and vc_load benches, the TIA at 3, 10 and 30 nA, the
-centroid loop at 10 nA, the trim bench beyond two samples, the tt process at the supply and
-temperature extremes, and any extracted layout.
+These are single runs, not a sign-off. The following were not run at the crossings: the scan,
+straddle, supply and vc_load benches, the TIA at 3, 10 and 30 nA, the centroid loop at 10 nA,
+the trim bench beyond two samples, the model, the large-signal benches, and the tt process at
+the supply and temperature extremes.
