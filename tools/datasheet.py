@@ -84,8 +84,8 @@ RECORDS = {
 }
 TEXT_COLUMNS = {
     "corner": CORNERS,
-    "netlist": ("schematic", "extracted"),
-    "source": ("model", "schematic", "extracted"),
+    "netlist": ("schematic", "extracted", "drawn"),
+    "source": ("model", "schematic", "extracted", "drawn"),
 }
 RATIO_RANGE = (1 / 9, 9)
 RATIO_SLACK = 1e-3  # ratios are printed to a few digits, 1/9 among them

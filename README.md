@@ -20,67 +20,86 @@ current, trims the offset on the production tester.
 
 ## Results
 
-All figures are from the clean-clone CI run of this landing (`bash .ci/run`, which runs
-`signoff run signoff/core.toml` and `signoff run signoff/icentra.toml`), at the corners tt
-(1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C) and ff_hot (ff, 1.89 V, 70 C). The core (sixteen pairs,
-the ladder and the summer) is simulated from its drawn layout, extracted by Magic with
-capacitance. The bias, the sixteen TIAs and the DAC are still transistor schematics with
-estimated wire loads, which is why signoff words every status "on the schematic". Trim rows use
-20 fixed-seed mismatch samples. The table is signoff's own `spec/table.md` from that run, and
-both configurations end SIGNOFF PASS. The run took 14 min 12 s on 8 cores, of which the
-channel's rows took 586 s and its two planted circuit faults 208 s. `doc/datasheet.md` was
-written from a whole run in the working tree before it, whose table is the same line for line.
-A last fresh clone with nothing beside it (so signoff's lock check was not applicable) gave the
-same table in 18 min 32 s.
+All figures are from the clean-clone CI run of this landing (`bash .ci/run` with an empty HOME,
+Mon Dec 21 2026, exit 0), which runs `signoff run` on every configuration in `signoff/`, at the
+corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C) and ff_hot (ff, 1.89 V, 70 C). Every block
+(bias, the sixteen TIAs, the core and the DAC) is simulated from its drawn layout, extracted by
+Magic with capacitance, and the top level's own wire loads come from the extraction of the whole
+drawn channel. Trim rows use 20 fixed-seed mismatch samples. All six configurations end SIGNOFF
+PASS. The run took 18 min 51 s on 8 cores (`make test` 1,128 s), of which the channel's rows took
+684 s and its two planted circuit faults 250 s. The table is signoff's own `spec/table.md` of
+`signoff/icentra.toml` from that run. `doc/datasheet.md` and `doc/records` were written in the
+same clean clone from that run's folder (`make records`, then `make datasheet`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| TIA loop phase margin, photocurrent 1 nA to 100 nA | at least 45 | 75.28 | deg | ss_cold iph=1n | 75.28 | 82.378 | met on the schematic |
-| Centroid loop phase margin at vC, uniform light 1 nA to 100 nA a pixel | at least 45 | 72.856 | deg | ff_hot iph=100n | 72.856 | 88.771 | met on the schematic |
-| One spot at 10 nA stepped across all sixteen pixels, worst deviation from the best-fit line, typical | at most 0.3 | 0.007463 | px | tt | 0.007463 | 0.007463 | met on the schematic |
-| One spot at 10 nA stepped across all sixteen pixels, worst deviation from the best-fit line | at most 0.3 | 0.008687 | px | ff_hot | 0.006914 | 0.008687 | met on the schematic |
-| Spot straddling two adjacent pixels at 10 nA each, worst deviation from the best-fit line, extracted core | at most 0.3 | 0.005332 | px | ff_hot | 0.004367 | 0.005332 | met on the schematic |
-| 70 nA on pixel 4, 10 to 90 nA on pixel 12, worst distance from the intensity-weighted mean | at most 0.5 | 0.149 | px | ss_cold | 0.081022 | 0.149 | met on the schematic |
-| Offset after trim under uniform 10 nA light | at least -0.06, at most 0.06 | 0.024183 | px | tt sample 8 | -0.022566 | 0.024183 | met on the schematic |
-| Offset with the trim code held, uniform 1, 10 and 100 nA light | at least -0.3, at most 0.3 | -0.15427 | px | ff_hot sample 13 | -0.15427 | 0.088636 | met on the schematic |
-| Untrimmed offset under uniform 10 nA light, mean plus and minus three sigma | at least -0.5, at most 0.5 | 0.2976 | px | tt, 3sigma of 20 samples | -0.099931 | 0.2976 | met on the schematic (stretch) |
-| -3 dB bandwidth, pixels 5 and 12 at 11.6 nA with 3.1 nA in antiphase | at least 20 | 59.277 | kHz | ff_hot | 59.277 | 61.565 | met on the schematic |
-| -3 dB bandwidth, stretch | at least 50 | 59.277 | kHz | ff_hot | 59.277 | 61.565 | met on the schematic (stretch) |
-| Supply current with every pixel at 10 nA, photocurrent and ladder current excluded | at most 80 | 38.53 | uA | tt | 38.53 | 38.53 | met on the schematic |
-| Largest gap between the model's and the transistors' two-spot error curves | at most 0.1 | 0.0092 | px | ss_cold | 0.0052 | 0.0092 | met on the schematic |
-| Settling to 0.1 px after pixel 12 steps from dark to 10 nA beside a steady 10 nA spot on pixel 4, recorded without a bound | no limit | 14.838 | us | tt | 12.86 | 16.942 | measured on the schematic (stretch) |
-| Largest excursion in the same 10 nA step, recorded without a bound | no limit | 0.14823 | px | tt | 0.10842 | 0.21117 | measured on the schematic (stretch) |
-| Settling to 0.1 px after pixel 12 steps from dark to 1 nA beside a steady 1 nA spot on pixel 4, recorded without a bound | no limit | 72.914 | us | tt | 72.124 | 74.476 | measured on the schematic (stretch) |
-| Largest excursion in the same 1 nA step, recorded without a bound | no limit | 0.042212 | px | tt | 0.021687 | 0.080816 | measured on the schematic (stretch) |
-| Settling to 0.1 px after a 10 nA spot moves from pixel 8 to pixel 9 with a 1 us edge, recorded without a bound | no limit | 8.5483 | us | tt | 8.5483 | 15.595 | measured on the schematic (stretch) |
-| Largest excursion in the same spot hop, recorded without a bound | no limit | 0.68085 | px | tt | 0.54064 | 0.83225 | measured on the schematic (stretch) |
-| One 1 nA spot stepped across all sixteen pixels, worst distance from the lit pixel, no fit, untrimmed | at most 0.5 | 0.28413 | px | ff_hot | 0.18833 | 0.28413 | met on the schematic |
-| Shift of vC under one 1 nA spot when vc sinks the largest allowed DC load of 10 pA | at most 0.05 | 0.0156 | px | ff_hot | 0.0146 | 0.0156 | met on the schematic |
-| -3 dB bandwidth, pixels 5 and 12 at 2.2 nA with 2.0 nA in antiphase | at least 8.6 | 12.328 | kHz | ff_hot iac=2.0n idc=2.2n | 12.328 | 13.358 | met on the schematic |
-| Copy ratio fitted from the TIA cell at 10 nA, within 5 % of the drawn 4 | at least 3.8, at most 4.2 | 4.007 |  | ss_cold | 4.0035 | 4.007 | met on the schematic |
-| Summer ratio fitted through the core's ports at 40 nA, mid-ladder, within 5 % of the drawn 1 | at least 0.95, at most 1.05 | 0.98702 |  | ss_cold | 0.98702 | 0.99948 | met on the schematic |
-| Model's worst two-spot error, separations 1 to 8 px, ratios 1/9 to 9, brighter spot at 90 nA | at most 0.5 | 0.2254 | px | ss_cold | 0.18853 | 0.2254 | met on the schematic |
+| TIA loop phase margin, photocurrent 1 nA to 100 nA | at least 45 | 81.335 | deg | ss_cold iph=1n | 81.335 | 86.706 | met |
+| Centroid loop phase margin at vC, uniform light 1 nA to 100 nA a pixel | at least 45 | 73.043 | deg | ff_hot iph=100n | 73.043 | 88.012 | met |
+| One spot at 10 nA stepped across all sixteen pixels, worst deviation from the best-fit line, typical | at most 0.3 | 0.00893 | px | tt | 0.00893 | 0.00893 | met |
+| One spot at 10 nA stepped across all sixteen pixels, worst deviation from the best-fit line | at most 0.3 | 0.011265 | px | ff_hot | 0.00744 | 0.011265 | met |
+| Spot straddling two adjacent pixels at 10 nA each, worst deviation from the best-fit line, extracted core | at most 0.3 | 0.0068 | px | ff_hot | 0.004628 | 0.0068 | met |
+| 70 nA on pixel 4, 10 to 90 nA on pixel 12, worst distance from the intensity-weighted mean | at most 0.5 | 0.14927 | px | ss_cold | 0.081022 | 0.14927 | met |
+| Offset after trim under uniform 10 nA light | at least -0.06, at most 0.06 | -0.022719 | px | tt sample 9 | -0.022719 | 0.021732 | met |
+| Offset with the trim code held, uniform 1, 10 and 100 nA light | at least -0.3, at most 0.3 | -0.14036 | px | ff_hot sample 20 | -0.14036 | 0.096061 | met |
+| Untrimmed offset under uniform 10 nA light, mean plus and minus three sigma | at least -0.5, at most 0.5 | 0.33054 | px | tt, 3sigma of 20 samples | -0.1546 | 0.33054 | met (stretch) |
+| -3 dB bandwidth, pixels 5 and 12 at 11.6 nA with 3.1 nA in antiphase | at least 20 | 54.079 | kHz | ff_hot | 54.079 | 55.535 | met |
+| -3 dB bandwidth, stretch | at least 50 | 54.079 | kHz | ff_hot | 54.079 | 55.535 | met (stretch) |
+| Supply current with every pixel at 10 nA, photocurrent and ladder current excluded | at most 80 | 38.526 | uA | tt | 38.526 | 38.526 | met |
+| Largest gap between the model's and the transistors' two-spot error curves | at most 0.1 | 0.009733 | px | ss_cold | 0.0052 | 0.009733 | met |
+| Settling to 0.1 px after pixel 12 steps from dark to 10 nA beside a steady 10 nA spot on pixel 4, recorded without a bound | no limit | 17.198 | us | tt | 15.451 | 19.434 | measured (stretch) |
+| Largest excursion in the same 10 nA step, recorded without a bound | no limit | 0.17716 | px | tt | 0.13271 | 0.24737 | measured (stretch) |
+| Settling to 0.1 px after pixel 12 steps from dark to 1 nA beside a steady 1 nA spot on pixel 4, recorded without a bound | no limit | 79.664 | us | tt | 77.401 | 137.07 | measured (stretch) |
+| Largest excursion in the same 1 nA step, recorded without a bound | no limit | 0.074339 | px | tt | 0.046847 | 0.12394 | measured (stretch) |
+| Settling to 0.1 px after a 10 nA spot moves from pixel 8 to pixel 9 with a 1 us edge, recorded without a bound | no limit | 9.8118 | us | tt | 9.7767 | 20.217 | measured (stretch) |
+| Largest excursion in the same spot hop, recorded without a bound | no limit | 0.73158 | px | tt | 0.56801 | 0.92416 | measured (stretch) |
+| One 1 nA spot stepped across all sixteen pixels, worst distance from the lit pixel, no fit, untrimmed | at most 0.5 | 0.27113 | px | ff_hot | 0.18987 | 0.27113 | met |
+| Shift of vC under one 1 nA spot when vc sinks the largest allowed DC load of 10 pA | at most 0.05 | 0.015647 | px | ff_hot | 0.014599 | 0.015647 | met |
+| -3 dB bandwidth, pixels 5 and 12 at 2.2 nA with 2.0 nA in antiphase | at least 8.6 | 11.252 | kHz | ff_hot iac=2.0n idc=2.2n | 11.252 | 12.109 | met |
+| 70 nA on pixel 2, 10 to 90 nA on pixel 15, worst distance from the intensity-weighted mean | at most 0.5 | 0.37209 | px | ff_hot | 0.30002 | 0.37209 | met (stretch) |
+| Offset of a spot on pixels 8 and 9 at 10 nA each with the trim code held, mean plus and minus three sigma | at least -0.3, at most 0.3 | -0.33454 | px | ff_hot, 3sigma of 20 samples | -0.33454 | 0.19465 | missed (stretch) |
+| Copy ratio fitted from the TIA cell at 10 nA, within 5 % of the drawn 4 | at least 3.8, at most 4.2 | 4.0057 |  | ss_cold | 4.002 | 4.0057 | met |
+| Summer ratio fitted through the core's ports at 40 nA, mid-ladder, within 5 % of the drawn 1 | at least 0.95, at most 1.05 | 0.98702 |  | ss_cold | 0.98702 | 0.99948 | met |
+| Model's worst two-spot error, separations 1 to 8 px, ratios 1/9 to 9, brighter spot at 90 nA | at most 0.5 | 0.2256 | px | ss_cold | 0.18867 | 0.2256 | met |
 
-The drawn core alone, from `signoff run signoff/core.toml` in the same run:
+The whole drawn channel, from `signoff run signoff/channel.toml` in the same run:
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
-| LVS, Magic extraction and netgen | match |
-| Spot straddling two adjacent pixels, core alone with its tails fed from the bench at 40 nA | 0.006164 px worst at ff_hot (limit 0.3) |
-| Area | 14,349 um2 (594 um by 24 um) |
-| Extracted wiring capacitance | 1,060 fF |
+| LVS, Magic extraction and netgen, against every cell file | match |
+| LEF abstract written by Magic | signoff's lef check passed (size, every pin on its own net's metal, all metal under a pin or an obstruction) |
+| One 10 nA spot across the sixteen pixels on the whole extraction (`channel_function`) | 0.011285 px worst at ff_hot (limit 0.3) |
+| Macro | 733 um by 67 um in the LEF, 49,099 um2 of drawn area |
+| Extracted wiring capacitance | 2,974 fF |
 
 The channel draws 38.5 uA from vdd at tt with every pixel at 10 nA, photocurrent and
 ladder current excluded, of which 0.6 uA is the dark clamps' leakers. The 1 uA bias current
 comes from the bench and is not counted.
 
-The bandwidth stretch of 50 kHz is met at every corner (59.3 kHz at ff_hot). Under the reference
-paper's low-light case of 2.2 nA it is 12.3 kHz at ff_hot, against the paper's measured
-8.6 kHz. The model follows the transistors' two-spot error curve within 0.0092 px at every
-corner, against the specification's 0.1 px. All three planted faults are caught in the same run:
-the TIA load fault by `tia_phase_margin` (3.6 deg at ss_cold and 1 nA), M6 drawn as three units
-by `model_copy_ratio` (3.003 at ff_hot) and the layout fault by LVS.
+The bandwidth stretch of 50 kHz is met at every corner (54.1 kHz at ff_hot), but the aim of
+60 kHz at ff_hot is missed. Drawing the core had cost 10 kHz, and the DAC's wiring on ndiode costs
+4 kHz more, because the summer's diode pole sits near the vC pole at ff_hot
+(`doc/failures/bandwidth-aim-with-every-block-drawn.md`). Under the reference paper's low-light
+case of 2.2 nA it is 11.3 kHz at ff_hot, against the paper's measured 8.6 kHz. The model follows
+the transistors' two-spot error curve within 0.0097 px at every corner, against the
+specification's 0.1 px.
+
+Two stretch rows state the channel's weaknesses plainly. Two spots far apart (70 nA on pixel 2,
+10 to 90 nA on pixel 15) read within 0.37 px of their weighted mean, under 0.5 px. A spot on
+pixels 8 and 9 read at the held code is off by up to 0.335 px at three sigma at ff_hot, which
+misses the row's 0.3 px, because the uniform trim nulls the mean offset of all sixteen pairs
+while a spot sees only the pairs under it. That row stands in `signoff/pending`.
+
+Every planted fault is caught in the same run:
+
+| Fault | Configuration | Caught by |
+|---|---|---|
+| TIA load drawn W/L 1/8 (layout and schematic) | `signoff/icentra.toml` | `tia_phase_margin`, 2.8 deg at ss_cold and 1 nA |
+| M6 drawn as three units (layout and schematic) | `signoff/icentra.toml` | `model_copy_ratio`, 3.002 at ff_hot |
+| two M6 drains on vdd in the TIA's layout | `signoff/tia.toml` | LVS, six pfets against five |
+| one bit-3 unit of the DAC drawn on bit 4 | `signoff/trim_dac.toml` | LVS, bit 3 and bit 4 one unit off |
+| tail reference drawn at the TIA tail's size | `signoff/bias.toml` | `tail_current`, 0.98 uA at ss_cold |
+| one summer output finger on ndiode | `signoff/core.toml` | LVS |
 
 The scan's best-fit slope is 0.986 at every corner (read position 1.10 px at pixel 1 and
 15.89 px at pixel 16 at tt, scan bench of the same run). Most of this gain error comes from the
@@ -104,7 +123,7 @@ or more, against the 79.5 to 83 degrees that `tia_loop` read at tt then.
 | ibias | input | 1 uA into the pin |
 | vdd, vss | supply | 1.71 V to 1.89 V |
 
-vc has an output resistance of tens of megohms under a dim spot (23.4 Mohm under one 1 nA spot
+vc has an output resistance of tens of megohms under a dim spot (23.5 Mohm under one 1 nA spot
 at ff_hot, vc_load bench of the run above), so a tester or an ADC must read it through a buffer whose input
 draws at most 10 pA. That load moves a 1 nA spot by at most 0.05 px (`vc_load_shift`).
 
@@ -176,14 +195,15 @@ follows it: the fitted copy ratio within 5 % of 4, the summer ratio within 5 % o
 model's worst two-spot error over separations up to 8 px and ratios from 1/9 to 9 at most
 0.5 px. `make records` runs the longer records on the model (`doc/records/`), with transistor
 points beside them. Beyond 8 px of separation the pairs work outside the fitted sweep and the
-model overstates the two-spot error by up to 0.11 px at 15 px (`doc/records`, made from the
-model bench of the whole run behind the datasheet, whose table is the same as the run above).
+model overstates the two-spot error by up to 0.107 px at 15 px, and its bandwidth reads 5 to
+9 % above the transistors from 1 to 100 nA (`doc/records`, made by `make records` from the
+model bench of the CI run above, with transistor points at tt on the drawn blocks).
 
 ## Layout
 
 Every block is drawn by its own gdstk script in `layout/`, and the scripts share one MOS
 drawing function (`layout/mos.py`). `layout/centroid.py` places the drawn blocks into one macro
-of 726 um by 58 um (`doc/plots/channel_layout.png`, made by `make layout_plot`), and Magic
+of 733 um by 67 um (`doc/plots/channel_layout.png`, made by `make layout_plot`), and Magic
 writes its LEF abstract (`build/layout/centroid.lef`). Every pin is labelled on metal at the
 macro's edge: ph1 to ph16 on metal3 at the top, trim0 to trim4, vb_first, vb_last and ibias on
 metal3 at the bottom, and vc, vdd and vss on metal2 at the left.
@@ -209,20 +229,22 @@ metal3 at the bottom, and vc, vdd and vss on metal2 at the left.
   dummy ring form a 9 by 9 array, every bit and the sixteen diode-side units placed
   symmetrically about the centre unit, with the five switches below.
 
-Each drawn block has a configuration of its own with DRC, LVS and one row of its function:
+Each drawn block has a configuration of its own with DRC, LVS and one row of its function. The
+figures are from the clean-clone CI run above, and every configuration ends SIGNOFF PASS.
 
-| Block | Configuration | Row | Worst, run | Area |
+| Block | Configuration | Row | Worst | Area |
 |---|---|---|---|---|
-| TIA | `signoff/tia.toml` | loop phase margin, 1 to 100 nA (the specification's limit, 45 deg) | RESULT_TIA | RESULT_TIA_AREA |
-| bias | `signoff/bias.toml` | tail current given to a TIA, 1.6 to 2.6 uA | RESULT_BIAS | RESULT_BIAS_AREA |
-| DAC | `signoff/trim_dac.toml` | every code step within 0.5 LSB of one diode-side unit | RESULT_DAC | RESULT_DAC_AREA |
-| core | `signoff/core.toml` | straddle on the core alone (the specification's limit, 0.3 px) | RESULT_CORE | RESULT_CORE_AREA |
-| channel | `signoff/channel.toml` | one 10 nA spot across the sixteen pixels on the whole extraction (0.3 px) | RESULT_CHANNEL | RESULT_CHANNEL_AREA |
+| TIA | `signoff/tia.toml` | loop phase margin, 1 to 100 nA (the specification's limit, 45 deg) | 81.3 deg at ss_cold, 1 nA | 902 um2 |
+| bias | `signoff/bias.toml` | tail current given to a TIA, 1.6 to 2.6 uA | 2.11 to 2.19 uA | 762 um2 |
+| DAC | `signoff/trim_dac.toml` | every code step within 0.5 LSB of one diode-side unit | 0.011 LSB at ss_cold | 6,041 um2 |
+| core | `signoff/core.toml` | straddle on the core alone (the specification's limit, 0.3 px) | 0.0062 px at ff_hot | 14,349 um2 |
+| channel | `signoff/channel.toml` | one 10 nA spot across the sixteen pixels on the whole extraction (0.3 px) | 0.0113 px at ff_hot | 49,099 um2 |
 
 The top level's own wiring loads the models configuration's decks through
 `benches/centroid_wires.spice`, which `make wires` writes from the extraction of the drawn
 channel less each block's own extraction. It adds 4.5 fF to ndiode, 13 fF to vc and under
-1 fF to each tail and bias line.
+1 fF to each tail and bias line. The committed file comes from `make wires` in the working tree
+before the CI run above, and the extractions of that run give the same values.
 
 ## Use
 
