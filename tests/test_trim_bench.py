@@ -217,3 +217,19 @@ def test_standalone_seed_writes_trim_file(project, ngspice_kit):
     assert f"code = {int(values['code'][0])}" in lines
     assert any(line.startswith("residual_px = ") for line in lines)
     assert ".option seed=3" in (root / "build" / "trim" / "seed3" / "header.spice").read_text()
+
+
+# MISMATCH DRAW
+
+def point(vdiode):
+    return trim_bench.Point(vc=0.3625, vb_first=0.25, vb_last=0.475, vdiode=vdiode)
+
+
+def test_one_draw_within_the_solver_tolerance():
+    assert trim_bench._same_draw([point(0.635825), point(0.635830)], "typical") == 0.635825
+
+
+@pytest.mark.parametrize("other", [0.635925, 0.635725])
+def test_another_draw_fails(other):
+    with pytest.raises(BenchError, match="not repeatable"):
+        trim_bench._same_draw([point(0.635825), point(other)], "corner")
