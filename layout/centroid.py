@@ -3,8 +3,7 @@ from pathlib import Path
 
 import gdstk
 
-from mos import (MET1, MET1_LABEL, MET2, MET2_LABEL, MET3, MET3_LABEL, TRACK, VIA2, box,
-                 label, square, via, via2, write)
+from mos import MET1, MET2, MET2_LABEL, MET3, MET3_LABEL, TRACK, box, label, via, via2, write
 
 PIXELS = 16
 PITCH = 33.16           # pair pitch of the core, also the TIA's width
