@@ -173,9 +173,8 @@ def main():
         box(top, MET3, x - WIRE / 2, macro_y0, x + WIRE / 2, y + 0.4)
         label(top, name, x, macro_y0 + 0.5, MET3_LABEL)
 
-    _, vc_pin_y, _ = core_pins["vc"]
-    run(top, MET2, macro_x0, core_pins["vc"][0] + 0.5, vc_pin_y)
-    label(top, "vc", macro_x0 + 0.5, vc_pin_y, MET2_LABEL)
+    run(top, MET2, macro_x0, core_pins["vc"][0] + 0.5, vc_bus_y)
+    label(top, "vc", macro_x0 + 0.5, vc_bus_y, MET2_LABEL)
 
     box(top, (235, 4), macro_x0, macro_y0, macro_x1, macro_y1)   # prBoundary for the abstract
     write(lib, out)

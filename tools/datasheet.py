@@ -276,10 +276,8 @@ def bench_source(cells: Path) -> str:
     if not schematic:
         return "transistors, every block from its extraction"
     words = _words([CELL_WORDS.get(name, name) for name in extracted])
-    text = f"transistors, with the {words} from its extraction"
-    if schematic:
-        text += f" and the {_words([CELL_WORDS[name] for name in schematic])} on the schematic"
-    return text
+    return (f"transistors, with the {words} from its extraction and the "
+            f"{_words([CELL_WORDS[name] for name in schematic])} on the schematic")
 
 
 # RECORDS
