@@ -4,7 +4,9 @@ vdd vdd 0 {vdd}
 ib 0 ibias dc 1u
 rib ibias 0 100meg
 xbias ibias vref nbias ncas vdd 0 bias
-xtia ph tail vref nbias ncas vdd 0 tia
+xtia ph tail en vref nbias ncas vdd 0 tia
+ven high 0 {vdd}
+ren en high 1k
 
 * the pair's tail node, mid-range
 vtail tail 0 1.4

@@ -19,8 +19,26 @@ rtrim2 trim2 0 1k
 rtrim3 trim3 0 1k
 rtrim4 trim4 high 1k
 
+* WINDOW OFF
+ren1 en1 high 1k
+ren2 en2 high 1k
+ren3 en3 high 1k
+ren4 en4 high 1k
+ren5 en5 high 1k
+ren6 en6 high 1k
+ren7 en7 high 1k
+ren8 en8 high 1k
+ren9 en9 high 1k
+ren10 en10 high 1k
+ren11 en11 high 1k
+ren12 en12 high 1k
+ren13 en13 high 1k
+ren14 en14 high 1k
+ren15 en15 high 1k
+ren16 en16 high 1k
+
 * CHANNEL
-xdut ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 vb_first vb_last vc trim0 trim1 trim2 trim3 trim4 ibias vdd 0 centroid
+xdut ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 vb_first vb_last vc trim0 trim1 trim2 trim3 trim4 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 ibias vdd 0 centroid
 cload vc 0 1p
 
 * DC LOAD ON VC

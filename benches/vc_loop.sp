@@ -18,6 +18,24 @@ rtrim2 trim2 0 1k
 rtrim3 trim3 0 1k
 rtrim4 trim4 high 1k
 
+* WINDOW OFF
+ren1 en1 high 1k
+ren2 en2 high 1k
+ren3 en3 high 1k
+ren4 en4 high 1k
+ren5 en5 high 1k
+ren6 en6 high 1k
+ren7 en7 high 1k
+ren8 en8 high 1k
+ren9 en9 high 1k
+ren10 en10 high 1k
+ren11 en11 high 1k
+ren12 en12 high 1k
+ren13 en13 high 1k
+ren14 en14 high 1k
+ren15 en15 high 1k
+ren16 en16 high 1k
+
 * PHOTODIODES
 iph1 ph1 0 {iph}
 cph1 ph1 0 200f
@@ -56,48 +74,48 @@ cph16 ph16 0 200f
 * The centroid level is written out here, with the core's vc gates on their own node
 * vcg. The core's vc-side drains, the summer's output, the DAC and the load stay on vc.
 xbias ibias vref nbias ncas vdd 0 bias
-xtia1 ph1 tail1 vref nbias ncas vdd 0 tia
-xtia2 ph2 tail2 vref nbias ncas vdd 0 tia
-xtia3 ph3 tail3 vref nbias ncas vdd 0 tia
-xtia4 ph4 tail4 vref nbias ncas vdd 0 tia
-xtia5 ph5 tail5 vref nbias ncas vdd 0 tia
-xtia6 ph6 tail6 vref nbias ncas vdd 0 tia
-xtia7 ph7 tail7 vref nbias ncas vdd 0 tia
-xtia8 ph8 tail8 vref nbias ncas vdd 0 tia
-xtia9 ph9 tail9 vref nbias ncas vdd 0 tia
-xtia10 ph10 tail10 vref nbias ncas vdd 0 tia
-xtia11 ph11 tail11 vref nbias ncas vdd 0 tia
-xtia12 ph12 tail12 vref nbias ncas vdd 0 tia
-xtia13 ph13 tail13 vref nbias ncas vdd 0 tia
-xtia14 ph14 tail14 vref nbias ncas vdd 0 tia
-xtia15 ph15 tail15 vref nbias ncas vdd 0 tia
-xtia16 ph16 tail16 vref nbias ncas vdd 0 tia
+xtia1 ph1 tail1 en1 vref nbias ncas vdd 0 tia
+xtia2 ph2 tail2 en2 vref nbias ncas vdd 0 tia
+xtia3 ph3 tail3 en3 vref nbias ncas vdd 0 tia
+xtia4 ph4 tail4 en4 vref nbias ncas vdd 0 tia
+xtia5 ph5 tail5 en5 vref nbias ncas vdd 0 tia
+xtia6 ph6 tail6 en6 vref nbias ncas vdd 0 tia
+xtia7 ph7 tail7 en7 vref nbias ncas vdd 0 tia
+xtia8 ph8 tail8 en8 vref nbias ncas vdd 0 tia
+xtia9 ph9 tail9 en9 vref nbias ncas vdd 0 tia
+xtia10 ph10 tail10 en10 vref nbias ncas vdd 0 tia
+xtia11 ph11 tail11 en11 vref nbias ncas vdd 0 tia
+xtia12 ph12 tail12 en12 vref nbias ncas vdd 0 tia
+xtia13 ph13 tail13 en13 vref nbias ncas vdd 0 tia
+xtia14 ph14 tail14 en14 vref nbias ncas vdd 0 tia
+xtia15 ph15 tail15 en15 vref nbias ncas vdd 0 tia
+xtia16 ph16 tail16 en16 vref nbias ncas vdd 0 tia
 xcore tail1 tail2 tail3 tail4 tail5 tail6 tail7 tail8 tail9 tail10 tail11 tail12 tail13 tail14 tail15 tail16 vb_first vb_last vcg vc ndiode 0 core
 xdac ndiode vc trim0 trim1 trim2 trim3 trim4 0 trim_dac
 
 * WIRING
 * The top-level wire loads of benches/centroid_wires.spice, on this deck's own nets
-cw_nbias nbias 0 0.72f
+cw_nbias nbias 0 0.74f
 cw_ncas ncas 0 0.79f
-cw_ndiode ndiode 0 4.54f
-cw_tail1 tail1 0 0.80f
-cw_tail2 tail2 0 0.53f
-cw_tail3 tail3 0 0.53f
-cw_tail4 tail4 0 0.53f
-cw_tail5 tail5 0 0.53f
-cw_tail6 tail6 0 0.53f
-cw_tail7 tail7 0 0.53f
-cw_tail8 tail8 0 0.53f
-cw_tail9 tail9 0 0.53f
-cw_tail10 tail10 0 0.53f
-cw_tail11 tail11 0 0.53f
-cw_tail12 tail12 0 0.53f
-cw_tail13 tail13 0 0.53f
-cw_tail14 tail14 0 0.53f
-cw_tail15 tail15 0 0.53f
-cw_tail16 tail16 0 0.53f
-cw_vref vref 0 0.56f
-cw_vc vc 0 13.22f
+cw_ndiode ndiode 0 4.55f
+cw_tail1 tail1 0 0.84f
+cw_tail2 tail2 0 0.57f
+cw_tail3 tail3 0 0.57f
+cw_tail4 tail4 0 0.57f
+cw_tail5 tail5 0 0.57f
+cw_tail6 tail6 0 0.57f
+cw_tail7 tail7 0 0.57f
+cw_tail8 tail8 0 0.57f
+cw_tail9 tail9 0 0.57f
+cw_tail10 tail10 0 0.57f
+cw_tail11 tail11 0 0.57f
+cw_tail12 tail12 0 0.57f
+cw_tail13 tail13 0 0.57f
+cw_tail14 tail14 0 0.57f
+cw_tail15 tail15 0 0.57f
+cw_tail16 tail16 0 0.57f
+cw_vref vref 0 0.64f
+cw_vc vc 0 13.14f
 
 * LOAD
 cload vc 0 1p

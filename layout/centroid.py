@@ -160,11 +160,12 @@ def main():
 
     # PINS AT THE EDGES
     for k in range(PIXELS):
-        x, y, _ = tia_pins["ph"]
-        x += row_x + k * PITCH
-        y += row_y
-        box(top, MET3, x - WIRE / 2, y - 0.4, x + WIRE / 2, macro_y1)
-        label(top, f"ph{k + 1}", x, macro_y1 - 0.5, MET3_LABEL)
+        for name in ("ph", "en"):
+            x, y, _ = tia_pins[name]
+            x += row_x + k * PITCH
+            y += row_y
+            box(top, MET3, x - WIRE / 2, y - 0.4, x + WIRE / 2, macro_y1)
+            label(top, f"{name}{k + 1}", x, macro_y1 - 0.5, MET3_LABEL)
 
     for name, (x, y, level) in [(f"trim{k}", dac_pins[f"trim{k}"]) for k in range(5)] + \
             [("vb_first", core_pins["vb_first"]), ("vb_last", core_pins["vb_last"]),

@@ -2,9 +2,9 @@ import sys
 
 import gdstk
 
-from mos import (GAP, MET1_LABEL, MET2, MET2_LABEL, MET3_LABEL, NSDM, NWELL, PSDM, STRIP,
-                 TRACK, box, column, label, mos, poly_contact, strap, tie_strip, track, via2,
-                 write)
+from mos import (GAP, MET1_LABEL, MET2, MET2_LABEL, MET3, MET3_LABEL, NSDM, NWELL, PSDM,
+                 STRIP, TRACK, box, column, label, mos, poly_contact, strap, tie_strip, track,
+                 via2, write)
 
 # DEVICE SIZES (um)
 W_INPUT = 4.0       # M1, M2, two fingers each
@@ -27,6 +27,10 @@ L_LEAK_DIODE = 1.0
 L_LEAKER = 8.0
 W_CLAMP = 0.5       # M12
 L_CLAMP = 20.0
+W_STEER = 0.84      # M13, M14
+L_STEER = 0.5
+W_INVERTER = 0.42   # M15, M16
+L_INVERTER = 0.15
 
 # PLACEMENT
 WIDTH = 33.16       # the core's pair pitch
@@ -34,9 +38,14 @@ MIDDLE = 16.58
 LANE = 1.0          # gate net, left of every row
 LK_X = 30.5         # leak net, right of the tail devices
 TIE_END = 0.3       # tie strips stop short of the cell edge, implants and well run to it
+EN_X = 24.5         # en drop, clear of ph
 TAIL_PAD_Y = 0.4
-TAIL_Y = 1.3
-MIRROR_STRAP = 2.3
+VSS_RUN_Y = 0.4
+ENB_Y = 1.0
+ENABLE_STRAP = 1.7
+ENABLE_Y = ENABLE_STRAP + 0.6 + W_STEER / 2
+COPY_Y = ENABLE_Y + W_STEER / 2 + 0.36
+MIRROR_STRAP = COPY_Y + 1.0
 MIRROR_Y = MIRROR_STRAP + 0.8 + W_MIRROR / 2
 VDD_Y = MIRROR_Y + W_MIRROR / 2 + 1.2
 LOAD_BOTTOM = VDD_Y + 0.8
@@ -64,7 +73,7 @@ def gate_x(x0, length, j):
 
 def unit_strips(units):
     """Left-hand M6 island: the end dummy's two vdd strips, then drains and sources in turn."""
-    return [VDD_Y, VDD_Y] + [TAIL_Y if k % 2 else VDD_Y for k in range(1, units + 1)]
+    return [VDD_Y, VDD_Y] + [COPY_Y if k % 2 else VDD_Y for k in range(1, units + 1)]
 
 
 def rail(cell, y):
@@ -99,13 +108,50 @@ strap(tia, LANE - 0.25, gate_x(right_x0, L_MIRROR, right_units - 1) + L_MIRROR, 
 poly_contact(tia, LANE, MIRROR_STRAP)
 column(tia, LANE, MIRROR_STRAP, GATE_Y)
 
-# The M6 drains meet on one metal2 run, and a single stub takes them down to the tail pad.
-tail_strips = [x for x, y in zip(left + right, left_strips + right_strips) if y == TAIL_Y]
-track(tia, tail_strips + [MIDDLE], TAIL_Y)
-box(tia, MET2, MIDDLE - TRACK / 2, TAIL_PAD_Y, MIDDLE + TRACK / 2, TAIL_Y)
-via2(tia, MIDDLE, TAIL_PAD_Y)
-
 implant(tia, PSDM, MIRROR_Y - W_MIRROR / 2 - 0.125, MIRROR_Y + W_MIRROR / 2 + 0.125)
+
+# ENABLE ROW
+# M13 and M14 under the middle of the copy run, M13's tail strip straight over the tail pad.
+# The inverter sits at the right end, M16's vdd strip in line with the outer M6 dummy strip.
+steer_x0 = MIDDLE - STRIP / 2
+steer_x1, to_tail = mos(tia, steer_x0, W_STEER, L_STEER, [TAIL_PAD_Y, COPY_Y], [ENABLE_STRAP],
+                        ENABLE_Y)
+via2(tia, MIDDLE, TAIL_PAD_Y)
+shut_x0 = steer_x1 + GAP
+_, to_vss = mos(tia, shut_x0, W_STEER, L_STEER, [COPY_Y, VSS_RUN_Y], [ENABLE_STRAP], ENABLE_Y)
+copy_strips = [x for x, y in zip(left + right, left_strips + right_strips) if y == COPY_Y]
+track(tia, copy_strips + [to_tail[1], to_vss[0]], COPY_Y)
+
+enb_x = gate_x(steer_x0, L_STEER, 0) + L_STEER / 2
+poly_contact(tia, enb_x, ENABLE_STRAP)
+column(tia, enb_x, ENABLE_STRAP, ENB_Y)
+
+pull_up_x0 = right[-1] - STRIP / 2
+pull_up_x1, pull_up = mos(tia, pull_up_x0, W_INVERTER, L_INVERTER, [VDD_Y, ENB_Y],
+                          [ENABLE_STRAP], ENABLE_Y)
+enable_well = (steer_x0 - 0.5, pull_up_x1 + 0.4)
+box(tia, NWELL, enable_well[0], ENABLE_Y - W_STEER / 2 - 0.5, enable_well[1],
+    MIRROR_Y - W_MIRROR / 2)
+box(tia, PSDM, steer_x0 - 0.125, ENABLE_Y - W_STEER / 2 - 0.125, pull_up_x1 + 0.125,
+    ENABLE_Y + W_STEER / 2 + 0.125)
+
+# M15 lies over 15 um from the vss tie, past the kit's latch-up limit, so it gets a substrate
+# tie of its own beside the end of the copy run, contacted on its vss column.
+pull_down_x0 = enable_well[1] + 0.55
+pull_down_x1, pull_down = mos(tia, pull_down_x0, W_INVERTER, L_INVERTER, [ENB_Y, VSS_Y],
+                              [ENABLE_STRAP], ENABLE_Y)
+box(tia, NSDM, pull_down_x0 - 0.125, ENABLE_Y - W_INVERTER / 2 - 0.125, pull_down_x1 + 0.125,
+    ENABLE_Y + W_INVERTER / 2 + 0.125)
+tie_strip(tia, pull_down_x0 - 0.1, WIDTH - TIE_END, COPY_Y, PSDM, [pull_down[1]])
+column(tia, pull_down[1], ENABLE_Y, VSS_RUN_Y)
+
+strap(tia, gate_x(shut_x0, L_STEER, 0), gate_x(pull_down_x0, L_INVERTER, 0) + L_INVERTER,
+      ENABLE_STRAP)
+poly_contact(tia, EN_X, ENABLE_STRAP)
+column(tia, EN_X, ENABLE_STRAP, ENABLE_Y)
+via2(tia, EN_X, ENABLE_Y)
+track(tia, [enb_x, pull_up[1], pull_down[0]], ENB_Y)
+track(tia, [to_vss[1], pull_down[1]], VSS_RUN_Y)
 
 # LOAD ROW
 # M4 on the left, the leaker pair right of ph, sources down to the vdd rail that they share
@@ -188,7 +234,7 @@ poly_contact(tia, clamp[1], CLAMP_STRAP)
 implant(tia, NSDM, CLAMP_Y - W_CLAMP / 2 - 0.125, CLAMP_Y + W_CLAMP / 2 + 0.125)
 
 # substrate tie under the vss rail
-tie_strip(tia, TIE_END, WIDTH - TIE_END, VSS_Y, PSDM, [source[1], leak[0]])
+tie_strip(tia, TIE_END, WIDTH - TIE_END, VSS_Y, PSDM, [source[1], leak[0], pull_down[1]])
 implant(tia, PSDM, VSS_Y - 0.33, VSS_Y + 0.33)
 
 # TRACKS
@@ -198,6 +244,7 @@ track(tia, [diode[0], LK_X], LK_Y)
 ph_pad_x = round((ph_x + clamp[1]) / 2, 2)
 track(tia, [ph_x, clamp[1]], PH_Y)
 via2(tia, ph_pad_x, PH_Y)
+box(tia, MET3, EN_X - 0.2, ENABLE_Y - 0.4, EN_X + 0.2, PH_Y + 0.4)
 for y in (VDD_Y, VSS_Y, VREF_Y, NCAS_Y, NBIAS_Y):
     rail(tia, y)
 
@@ -207,6 +254,7 @@ for name, y in (("vdd", VDD_Y), ("vss", VSS_Y), ("vref", VREF_Y), ("ncas", NCAS_
     label(tia, name, 0.5, round(y, 3), MET2_LABEL)
 label(tia, "tail", MIDDLE, TAIL_PAD_Y, MET3_LABEL)
 label(tia, "ph", ph_pad_x, round(PH_Y, 3), MET3_LABEL)
+label(tia, "en", EN_X, round(PH_Y, 3), MET3_LABEL)
 label(tia, "gate", LANE, round(VDD_Y + 0.5, 3), MET1_LABEL)
 
 write(lib, sys.argv[1])

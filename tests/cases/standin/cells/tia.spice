@@ -1,2 +1,2 @@
-.subckt tia ph tail vref nbias ncas vdd vss
+.subckt tia ph tail en vref nbias ncas vdd vss
 .ends tia
