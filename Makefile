@@ -127,8 +127,7 @@ crossings: $(GDS)
 # channel, whose model bench leaves the fitted model of each corner. The run is made only when
 # none is there; after a change of the design, start it again with signoff run (15 minutes).
 RUN_DIR           := build/signoff/icentra
-RECORDS           := $(addprefix doc/records/,two_spot_model.csv two_spot_transistors.csv bandwidth_model.csv trim_codes_model.csv trim_codes_transistors.csv)
-DATASHEET_OPTIONS ?=
+RECORDS           := $(addprefix doc/records/,two_spot_model.csv two_spot_transistors.csv bandwidth_model.csv trim_codes_model.csv trim_codes_transistors.csv window_model.csv)
 
 $(RUN_DIR)/spec/table.md: | $(GDS)
 	$(SIGNOFF) run $(CONFIG)
@@ -137,4 +136,18 @@ records: | $(RUN_DIR)/spec/table.md
 	$(PYTHON) tools/model_records.py --run $(RUN_DIR)/spec/model --out doc/records
 
 datasheet: $(RECORDS) $(RUN_DIR)/spec/table.md
-	$(PYTHON) tools/datasheet.py --run $(RUN_DIR) $(DATASHEET_OPTIONS)
+	$(PYTHON) tools/datasheet.py --run $(RUN_DIR)
+
+# WINDOW LOGIC
+# The register's testbench and its stock flow, and the rejection bench with the register in
+# the run. The flow's results stay in build/window_flow.
+.PHONY: window_tb window_flow window_rejection
+
+window_tb:
+	rtl/run_tb.sh
+
+window_flow:
+	flow/window/run.sh
+
+window_rejection: $(GDS)
+	$(SIGNOFF) sim $(CONFIG) window_rejection --corner $(CORNER)

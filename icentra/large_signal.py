@@ -145,6 +145,7 @@ def step_response(times: list[float], positions: list[float], edge: Edge, name: 
 BENCHES = {
     "large_step": (("_10n", "large_step_10n.txt"), ("_1n", "large_step_1n.txt")),
     "spot_hop": (("", "spot_hop.txt"),),
+    "enable_step": (("", "enable_step.txt"),),
 }
 
 
