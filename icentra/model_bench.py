@@ -28,8 +28,8 @@ TAP_MID_V = (VB_FIRST_V + VB_LAST_V) / 2
 TAIL_CURRENTS_A = (4e-9, 13e-9, 40e-9, 120e-9, 360e-9)  # 1 nA to 90 nA of photocurrent
 TIA_CURRENTS_A = (1e-9, 3e-9, 10e-9, 30e-9, 100e-9)
 DIODE_POLE_CURRENTS_A = (20e-9, 60e-9, 180e-9, 540e-9)
-SWEEP_HALF_V = 8 * PITCH_V
-SWEEP_STEP_V = 0.0075                # half a pixel, so every tap lies on the grid
+SWEEP_HALF_V = 15 * PITCH_V
+SWEEP_STEP_V = PITCH_V               # every tap lies on the grid; half a pixel moved no figure
 DARK_TAIL_A = 1e-12                  # a dark tail left open floats and the sweeps jump
 DIODE_SWEEP_V = (0.15, 0.85, 0.01)
 SUMMER_VC_V = (0.22, 0.28, 0.34, 0.40, 0.46, 0.52)
@@ -162,12 +162,12 @@ def pair_deck(header: Path, netlist: Path, ndiode_v: list[float]) -> str:
     dark_stop = tap_voltage(LAST_PIXEL) + SWEEP_HALF_V
     for j, current in enumerate(TAIL_CURRENTS_A):
         lines += [f"alter vnd dc={ndiode_v[j]:.5f}",
-                  f"dc vvc {dark_start:.4f} {dark_stop:.4f} {SWEEP_STEP_V}",
+                  f"dc vvc {dark_start:.4f} {dark_stop:.4f} {SWEEP_STEP_V:.4f}",
                   f"wrdata dark_{j}.txt i(vnd) i(vvcd)"]
         for pixel in range(FIRST_PIXEL, LAST_PIXEL + 1):
             tap = tap_voltage(pixel)
             lines += [f"alter it{pixel} dc={current:g}",
-                      f"dc vvc {tap - SWEEP_HALF_V:.4f} {tap + SWEEP_HALF_V:.4f} {SWEEP_STEP_V}",
+                      f"dc vvc {tap - SWEEP_HALF_V:.4f} {tap + SWEEP_HALF_V:.4f} {SWEEP_STEP_V:.4f}",
                       f"wrdata pair_{pixel}_{j}.txt i(vnd) i(vvcd)"]
             if pixel == DEFAULT_FIT_PIXEL:
                 lines += [f"alter vvc dc={tap:.4f}", "op", f"let vt = v(tail{pixel})",
@@ -193,7 +193,7 @@ def tia_deck(header: Path, netlist: Path, tail_v: list[float]) -> str:
     lines = _preamble("Icentra model fit, one TIA with its bias", header, netlist)
     lines += ["vdd vdd 0 {vdd}", "ibias 0 ibias 1u", "rbias ibias 0 100meg",
               "xbias ibias vref nbias ncas vdd 0 bias",
-              "xtia ph tail vref nbias ncas vdd 0 tia",
+              "xtia ph tail en vref nbias ncas vdd 0 tia", "ren en vdd 1k",
               f"iph ph 0 dc {TIA_CURRENTS_A[0]:g} ac 1", "cph ph 0 200f",
               f"vtail tail 0 {tail_v[0]:.5f}", "",
               ".control", "set num_threads=1"]
@@ -252,7 +252,8 @@ def transistor_two_spot_deck(template: str, root: Path, header: Path, netlist: P
 
 def model_cell(card: str) -> str:
     phs = " ".join(f"ph{k}" for k in range(1, PIXELS + 1))
-    ports = f"{phs} vb_first vb_last vc trim0 trim1 trim2 trim3 trim4 ibias vdd vss"
+    ens = " ".join(f"en{k}" for k in range(1, PIXELS + 1))
+    ports = f"{phs} vb_first vb_last vc trim0 trim1 trim2 trim3 trim4 {ens} ibias vdd vss"
     return (f".subckt centroid {ports}\nnchannel {ports} {MODEL_NAME}\n.ends centroid\n\n{card}")
 
 
@@ -289,24 +290,38 @@ def two_spot_cases(separations, ratios) -> list[Case]:
             for ratio in ratios]
 
 
-def model_sweep_deck(vdd: float, cell: Path, osdi: Path, cases: list[Case]) -> str:
-    lines = ["Icentra model, two spots at many separations and ratios", f".param vdd={vdd}",
+def model_points_deck(title: str, vdd: float, cell: Path, osdi: Path,
+                      points: list[tuple[dict[int, float], frozenset[int]]]) -> str:
+    """One operating point of the model for each set of lit pixels and of shut pixels."""
+    lines = [title, f".param vdd={vdd}",
              f'.include "{cell.resolve()}"', "vdd vdd 0 {vdd}",
              f"vfirst first 0 {VB_FIRST_V}", "rfirst first vb_first 100",
              f"vlast last 0 {VB_LAST_V}", "rlast last vb_last 100",
              "ibias 0 ibias 1u", "vhigh high 0 {vdd}"]
     lines += [f"rtrim{bit} trim{bit} 0 1k" for bit in range(4)] + ["rtrim4 trim4 high 1k"]
+    # A pixel is shut by dropping its shunt to 1 ohm (2 mV on en). Sixteen sources in place of
+    # the shunts made each operating point a third slower.
+    for k in range(1, PIXELS + 1):
+        lines += [f"ren{k} en{k} high 1k", f"rshut{k} en{k} 0 1g"]
     phs = " ".join(f"ph{k}" for k in range(1, PIXELS + 1))
-    lines += [f"xdut {phs} vb_first vb_last vc trim0 trim1 trim2 trim3 trim4 ibias vdd 0 centroid", "cload vc 0 1p"]
+    ens = " ".join(f"en{k}" for k in range(1, PIXELS + 1))
+    lines += [f"xdut {phs} vb_first vb_last vc trim0 trim1 trim2 trim3 trim4 {ens} ibias vdd 0 centroid",
+              "cload vc 0 1p"]
     lines += [f"iph{k} ph{k} 0 dc 0" for k in range(1, PIXELS + 1)]
     lines += [".control", "set num_threads=1"]
-    for n, case in enumerate(cases):
-        lit = case.currents
+    for n, (lit, shut) in enumerate(points):
         lines += [f"alter iph{pixel} dc={current:.6g}" for pixel, current in lit.items()]
+        lines += [f"alter rshut{pixel} r=1" for pixel in sorted(shut)]
         lines += ["op", "let vcase = v(vc)", f'echo "case_{n} = $&vcase"']
         lines += [f"alter iph{pixel} dc=0" for pixel in lit]
+        lines += [f"alter rshut{pixel} r=1g" for pixel in sorted(shut)]
     lines += [".endc", ".end"]
     return _load_model("\n".join(lines) + "\n", osdi)
+
+
+def model_sweep_deck(vdd: float, cell: Path, osdi: Path, cases: list[Case]) -> str:
+    return model_points_deck("Icentra model, two spots at many separations and ratios", vdd, cell, osdi,
+                             [(case.currents, frozenset()) for case in cases])
 
 
 # FITS FROM THE BLOCK RUNS

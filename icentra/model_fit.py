@@ -149,6 +149,15 @@ def fit_split(sweeps: list[SplitSweep], tap_mid: float) -> SplitFit:
     fit = SplitFit(s, t, q, math.log(currents[0] / TAIL_REF_A), math.log(currents[-1] / TAIL_REF_A), x_max,
                    tap_mid, 0.0)
     residual = float(np.max(np.abs(np.tanh(target) - fit.balance(x, lt, dtap))))
+
+    # A split that turns back inside the sweep gives a pair a second equilibrium
+    grid = np.linspace(-2 * x_max, 2 * x_max, 801)
+    for level in np.linspace(fit.lt_min, fit.lt_max, 4 * len(currents)):
+        for offset in (min(taps) - tap_mid, max(taps) - tap_mid):
+            steps = np.diff(fit.u(grid, level, offset))
+            if np.any(steps * steps[grid.size // 2] <= 0):
+                raise FitError(f"pair split: the fit turns back at tail {TAIL_REF_A * math.exp(level):.3g} A, "
+                               f"tap {offset + tap_mid:.4f} V")
     return SplitFit(s, t, q, fit.lt_min, fit.lt_max, x_max, tap_mid, residual)
 
 

@@ -4,13 +4,15 @@
 
 `define PIXELS 16
 
-module icentra(ph, vb_first, vb_last, vc, trim, ibias, vdd, vss);
+module icentra(ph, vb_first, vb_last, vc, trim, en, ibias, vdd, vss);
   inout [1:`PIXELS] ph;
   inout vb_first, vb_last, vc, ibias, vdd, vss;
   inout [0:4] trim;
+  inout [1:`PIXELS] en;
   electrical [1:`PIXELS] ph;
   electrical vb_first, vb_last, vc, ibias, vdd, vss;
   electrical [0:4] trim;
+  electrical [1:`PIXELS] en;
 
   // TIA state, the copied photocurrent in nA
   electrical [1:`PIXELS] copy;
@@ -27,6 +29,9 @@ module icentra(ph, vb_first, vb_last, vc, trim, ibias, vdd, vss);
   parameter real fp1 = 1.0;           // ln fp against ln(iph / 10 nA)
   parameter real fp2 = 0.0;
   parameter real i_dark = 1p;         // keeps a dark pixel's pole finite
+
+  // PIXEL ENABLE
+  parameter real en_width = 0.04;     // fully on above 0.7 vdd and off below 0.3 vdd, from 1.62 V up
 
   // LADDER
   parameter real r_ladder = 99k;
@@ -61,7 +66,7 @@ module icentra(ph, vb_first, vb_last, vc, trim, ibias, vdd, vss);
   // BIAS PIN
   parameter real v_bias = 0.6;        // the model's ibias pin, a voltage source through r_ph
 
-  real iph, icopy, mratio, fp, lp, itail, lt, x, xc, tap, dtap, u, balance, share;
+  real iph, icopy, mratio, enable, fp, lp, itail, lt, x, xc, tap, dtap, u, balance, share;
   real c0, c1, c2, c3, c4, c5;
   real idiode, ib_sum, i3, ls, xs, fd, ratio, unit, code, level;
   genvar k, b;
@@ -76,13 +81,16 @@ module icentra(ph, vb_first, vb_last, vc, trim, ibias, vdd, vss);
       iph = max(-I(ph[k], vss), 0.0);
       lp = ln((iph + i_dark) / 10n);
       fp = fp0 * exp(fp1 * lp + fp2 * lp * lp);
-      I(copy[k]) <+ ddt(V(copy[k])) / (`M_TWO_PI * fp) + V(copy[k]) - 1e9 * iph;
+      // The pole scales the conductance rather than the charge. OpenVAF turns a ddt divided by a
+      // varying frequency into an implicit equation, and the trapezoidal rule rang on it.
+      I(copy[k]) <+ ddt(V(copy[k])) / (`M_TWO_PI * fp0) + (fp / fp0) * (V(copy[k]) - 1e9 * iph);
 
-      // COPY
+      // COPY, steered to vss while the pixel is shut
       icopy = max(1e-9 * V(copy[k]), 0.0);
       lp = ln((icopy + i_dark) / 10n);
       mratio = m0 * (1 + m1 * lp + m2 * lp * lp);
-      itail = mratio * icopy;
+      enable = 0.5 * (1 + tanh((V(en[k], vss) - V(vdd, vss) / 2) / en_width));
+      itail = enable * mratio * icopy;
 
       // PAIR
       tap = V(vb_first) + (k - 1) * (V(vb_last) - V(vb_first)) / (`PIXELS - 1);

@@ -16,6 +16,7 @@ from icentra.model_fit import (FitError, SplitFit, SplitSweep, crossing_down, fi
 TAP_MID = 0.3625
 TAPS = [0.25 + 0.015 * k for k in range(16)]
 CURRENTS = (4e-9, 40e-9, 360e-9)
+SWEEP = np.linspace(-0.225, 0.225, 31)   # 15 px either side of the tap, one pixel a step
 
 
 def known_split() -> SplitFit:
@@ -26,7 +27,7 @@ def known_split() -> SplitFit:
     s[3, :3] = [-95.0, 22.0, 1.5]
     s[5, :3] = [990.0, -350.0, 30.0]
     t = np.array([-0.02, 0.1, 0.0, 0.0, 0.0, 0.0])
-    return SplitFit(s, t, np.array([0.9988, 0.002, -0.0009]), 0, 0, 0.12, TAP_MID, 0.0)
+    return SplitFit(s, t, np.array([0.9988, 0.002, -0.0009]), 0, 0, 0.225, TAP_MID, 0.0)
 
 
 def synthetic_sweeps(fit: SplitFit, currents=CURRENTS, taps=TAPS) -> list[SplitSweep]:
@@ -35,7 +36,7 @@ def synthetic_sweeps(fit: SplitFit, currents=CURRENTS, taps=TAPS) -> list[SplitS
         lt = math.log(current / TAIL_REF_A)
         share = fit.q[0] + fit.q[1] * lt + fit.q[2] * lt ** 2
         for pixel, tap in enumerate(taps, start=1):
-            vc = tap + np.linspace(-0.12, 0.12, 49)
+            vc = tap + SWEEP
             balance = fit.balance(vc - tap, lt, tap - TAP_MID)
             ib = current * share * (1 + balance) / 2
             ia = current * share * (1 - balance) / 2
@@ -58,7 +59,7 @@ def test_split_fit_recovers_known_coefficients():
 
 def test_split_fit_sees_a_halved_slope():
     known = known_split()
-    halved = SplitFit(known.s / 2, known.t / 2, known.q, 0, 0, 0.12, TAP_MID, 0.0)
+    halved = SplitFit(known.s / 2, known.t / 2, known.q, 0, 0, 0.225, TAP_MID, 0.0)
     fit = fit_split(synthetic_sweeps(halved), TAP_MID)
     assert fit.slope_per_v() == pytest.approx(4.45, rel=1e-5)
 
@@ -89,6 +90,15 @@ def test_split_fit_refuses_nan():
     sweeps[0] = SplitSweep(broken.pixel, broken.tap, broken.itail, broken.vc, ia, broken.ib)
     with pytest.raises(FitError, match="not finite"):
         fit_split(sweeps, TAP_MID)
+
+
+def test_split_fit_refuses_a_split_that_turns_back():
+    known = known_split()
+    s = known.s.copy()
+    s[5, 0] = 4000.0                      # u turns back near 0.17 V from the tap, inside the sweep
+    bent = SplitFit(s, known.t, known.q, 0, 0, 0.225, TAP_MID, 0.0)
+    with pytest.raises(FitError, match="turns back"):
+        fit_split(synthetic_sweeps(bent), TAP_MID)
 
 
 def test_split_is_monotonic_outside_the_fitted_sweep():
@@ -183,7 +193,7 @@ def test_bench_refuses_a_netlist_without_the_core(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* tt\n.param vdd=1.8\n")
     netlist = tmp_path / "netlist.spice"
-    netlist.write_text(".subckt tia ph tail vref nbias ncas vdd vss\n.ends tia\n")
+    netlist.write_text(".subckt tia ph tail en vref nbias ncas vdd vss\n.ends tia\n")
     with pytest.raises(model_bench.BenchError, match="no .subckt core"):
         model_bench.run_bench(ROOT, tmp_path / "run", header, netlist, 1.8)
 
@@ -202,6 +212,39 @@ def test_bench_outside_signoff_fails():
     assert "SIGNOFF_DIR is not set" in completed.stderr
 
 
+# DECKS
+
+def subckt_ports(path: Path, name: str) -> list[str]:
+    lines = [line.split() for line in path.read_text().splitlines()]
+    (ports,) = [line[2:] for line in lines if line[:2] == [".subckt", name]]
+    return ports
+
+
+def test_model_cell_takes_the_channel_ports():
+    cell = model_bench.model_cell("")
+    (ports,) = [line.split()[2:] for line in cell.splitlines() if line.startswith(".subckt centroid ")]
+    assert ports == subckt_ports(ROOT / "cells/centroid.spice", "centroid")
+    assert [f"en{k}" for k in range(1, 17)] == ports[24:40]
+
+
+def test_tia_fixture_enables_its_pixel(tmp_path):
+    deck = model_bench.tia_deck(tmp_path / "header.spice", tmp_path / "cells.spice", [1.4] * 5).splitlines()
+    (instance,) = [line.split() for line in deck if line.startswith("xtia ")]
+    assert instance[1:-1] == ["ph", "tail", "en", "vref", "nbias", "ncas", "vdd", "0"]
+    assert len(instance) - 2 == len(subckt_ports(ROOT / "cells/tia.spice", "tia"))
+    assert "ren en vdd 1k" in deck
+
+
+def test_points_deck_shuts_pixels_for_one_point_only(tmp_path):
+    points = [({8: 50e-9, 3: 90e-9}, frozenset({1, 2, 3})), ({8: 50e-9}, frozenset())]
+    lines = model_bench.model_points_deck("t", 1.8, tmp_path / "cell.spice", tmp_path / "m.osdi", points).splitlines()
+    first, second = [n for n, line in enumerate(lines) if line == "op"]
+    assert lines[first - 3:first] == ["alter rshut1 r=1", "alter rshut2 r=1", "alter rshut3 r=1"]
+    assert {"alter rshut1 r=1g", "alter rshut2 r=1g", "alter rshut3 r=1g"} <= set(lines[first:second])
+    assert not any(line.startswith("alter rshut") for line in lines[second:])
+    assert "ren5 en5 high 1k" in lines and "rshut5 en5 0 1g" in lines
+
+
 # COMPILED MODEL
 
 @pytest.mark.ngspice
@@ -218,3 +261,26 @@ def test_compiled_model_puts_one_spot_on_its_pixel(tmp_path, ngspice_kit):
     second = position(model_bench.printed(log, "case_1", "sweep.log"), VB_FIRST_V, VB_LAST_V)
     assert first == pytest.approx(8.0, abs=0.05)
     assert second == pytest.approx(2.1, abs=0.1)
+
+
+@pytest.mark.ngspice
+def test_compiled_model_shuts_a_pixel_by_its_enable(tmp_path, ngspice_kit):
+    if shutil.which("openvaf") is None:
+        pytest.fail("openvaf is not on PATH; this test needs it")
+    osdi = model_bench.compile_model(ROOT, tmp_path)
+    cell = tmp_path / "model_cell.spice"
+    cell.write_text(model_bench.model_cell(f".model {model_bench.MODEL_NAME} icentra\n"))
+    # The stray's enable at 0, 0.3, 0.7 and 1 times vdd, set by its shunt against 1 kohm to vdd
+    points = [({8: 50e-9}, frozenset())] + [({8: 50e-9, 3: 90e-9}, frozenset({3}))] * 3 \
+        + [({8: 50e-9, 3: 90e-9}, frozenset())]
+    lines = model_bench.model_points_deck("t", 1.8, cell, osdi, points).splitlines()
+    shut = [n for n, line in enumerate(lines) if line == "alter rshut3 r=1"]
+    lines[shut[1]] = f"alter rshut3 r={1e3 * 0.3 / 0.7:.6g}"
+    lines[shut[2]] = f"alter rshut3 r={1e3 * 0.7 / 0.3:.6g}"
+    log = model_bench.run_ngspice(tmp_path, "enable", "\n".join(lines) + "\n")
+    at = [position(model_bench.printed(log, f"case_{n}", "enable.log"), VB_FIRST_V, VB_LAST_V) for n in range(5)]
+    assert at[0] == pytest.approx(8.0, abs=0.05)
+    assert at[1] == pytest.approx(at[0], abs=1e-4)
+    assert at[2] == pytest.approx(at[0], abs=1e-4)
+    assert at[3] == pytest.approx(at[4], abs=1e-4)
+    assert at[4] < at[0] - 2

@@ -136,6 +136,44 @@ def test_bandwidth_deck_writes_its_table(run_folder):
     assert lines[lines.index(".endc") - 1] == "wrdata bw.txt mag"
 
 
+# WINDOW
+
+def test_window_points_of_an_eleven_pixel_window():
+    points = records.window_points((11,))
+    assert [(point.stray, point.on) for point in points] == [
+        (None, True), (1, True), (2, True), (14, True), (15, True), (16, True),
+        (None, False), (1, False), (2, False), (14, False), (15, False), (16, False)]
+    assert list(points[0].pixels) == list(range(3, 14))
+    assert points[1].shut == {1, 2, 14, 15, 16}
+    assert points[7].shut == set()
+    assert points[1].lit == {8: 50e-9, 1: 90e-9}
+
+
+def test_window_rows_against_the_spot_alone():
+    # Stand-in log: the spot alone at 8 px, a shut stray moving it 0.01 px towards itself, an
+    # enabled stray giving the weighted mean of 50 nA at pixel 8 and 90 nA at its own pixel.
+    points = records.window_points((11,))
+    rows = records.window_rows(points, (INPUTS / "window_stdout.txt").read_text(), "case")
+    shifts = {(point.stray, point.on): at - alone for point, alone, at in rows}
+    assert len(rows) == 10
+    assert all(alone == pytest.approx(8.0, abs=1e-6) for _, alone, _ in rows)
+    for stray in (1, 2, 14, 15, 16):
+        assert shifts[(stray, True)] == pytest.approx(0.01 if stray > 8 else -0.01, abs=1e-4)
+        assert shifts[(stray, False)] == pytest.approx((50 * 8 + 90 * stray) / 140 - 8, abs=1e-4)
+
+
+@pytest.mark.parametrize("name, message", [("window_unfinished.txt", "0 'case_9 = ...' lines"),
+                                           ("window_nan.txt", "not a finite number")])
+def test_window_rows_from_a_bad_log(name, message):
+    with pytest.raises(BenchError, match=message):
+        records.window_rows(records.window_points((11,)), (INPUTS / name).read_text(), name)
+
+
+def test_window_line():
+    point = records.WindowPoint(5, 14, True)
+    assert records.window_lines("tt", [(point, 8.0012, 8.0021)]) == ["tt,5,6,10,8,14,on,8.0012,8.0021,0.0009"]
+
+
 # RUN FOLDER
 
 def test_run_folder(run_folder):
@@ -205,3 +243,15 @@ def test_compiled_model_on_the_benches(run_folder, tmp_path, ngspice_kit):
     assert math.isfinite(f3db) and 5 < f3db < 500
     offsets = [records.trim_offset(corner, tmp_path, code, False) for code in (0, 16, 31)]
     assert offsets[0] > offsets[1] > offsets[2]
+
+
+@pytest.mark.ngspice
+def test_compiled_model_rejects_a_stray_outside_its_window(run_folder, tmp_path, ngspice_kit):
+    if shutil.which("openvaf") is None:
+        pytest.fail("openvaf is not on PATH; this test needs it")
+    folder = run_folder / "tt"
+    model_bench.compile_model(ROOT, folder)
+    rows = records.model_window(records.Corner("tt", folder, 1.8), tmp_path)
+    assert len(rows) == 2 * sum(16 - width for width in records.WINDOW_WIDTHS)
+    assert max(abs(at - alone) for point, alone, at in rows if point.on) < 1e-3
+    assert min(abs(at - alone) for point, alone, at in rows if not point.on) > 1

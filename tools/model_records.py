@@ -21,8 +21,8 @@ from icentra import deck  # noqa: E402
 from icentra.extract import position, weighted_mean  # noqa: E402
 from icentra.geometry import CENTRE_PX, FIRST_PIXEL, LAST_PIXEL, VB_FIRST_V, VB_LAST_V  # noqa: E402
 from icentra.model_bench import (EXTRACTED_CORE, MODEL_RATIOS, TWO_SPOT_DECK, BenchError, Case, _load_model,  # noqa: E402
-                                 model_sweep_deck, model_two_spot_deck, printed, read_table, run_ngspice,
-                                 transistor_two_spot_deck, two_spot_cases)
+                                 model_points_deck, model_sweep_deck, model_two_spot_deck, printed, read_table,
+                                 run_ngspice, transistor_two_spot_deck, two_spot_cases)
 from icentra.model_fit import FitError, crossing_down  # noqa: E402
 from icentra.trim import CODE_MAX, CODE_MIN  # noqa: E402
 
@@ -39,7 +39,7 @@ UNIFORM_DECK = Path("benches/uniform.sp")
 SEPARATIONS = range(1, LAST_PIXEL - FIRST_PIXEL + 1)
 # The widest pair goes first, so that its point is the operating point at t = 0. Lit from dark
 # after another case, its end pixel is the slowest of all to settle.
-TRANSISTOR_SEPARATIONS = (15, 1, 2, 4, 8)
+TRANSISTOR_SEPARATIONS = (15, 1, 2, 4, 8, 10, 12)
 TRANSISTOR_RATIOS = (1 / 9, 1 / 3, 1.0, 3.0, 9.0)
 STEP_S = 150e-6                      # as benches/two_spot.sp
 EDGE_S = 1e-6
@@ -58,10 +58,18 @@ TRIM_LIGHT_A = 10e-9
 CODES = range(CODE_MIN, CODE_MAX + 1)
 TRANSISTOR_CODES = (0, 8, 16, 24, 31)
 
+# WINDOW
+WINDOW_WIDTHS = (3, 5, 7, 9, 11)
+TRACKED_PIXEL = 8
+TRACKED_A = 50e-9
+STRAY_A = 90e-9
+
 # RECORDS
 TWO_SPOT_COLUMNS = "corner,first_pixel,separation_px,ratio,first_na,second_na,position_px,mean_px,error_px"
 BANDWIDTH_COLUMNS = "corner,iph_na,f3db_khz,source"
 TRIM_COLUMNS = "corner,code,offset_px"
+WINDOW_COLUMNS = ("corner,window_px,first_pixel,last_pixel,tracked_pixel,stray_pixel,window,alone_px,position_px,"
+                  "shift_px")
 
 NETLIST_WORDS = {
     "drawn": "every block extracted by Magic",
@@ -285,6 +293,58 @@ def two_spot_row(corner: str, case: Case, vc: float) -> tuple[Case, float, float
     return case, at, weighted_mean(case.currents)
 
 
+@dataclass(frozen=True)
+class WindowPoint:
+    width: int
+    stray: int | None      # None for the tracked spot alone
+    on: bool
+
+    @property
+    def pixels(self) -> range:
+        first = TRACKED_PIXEL - (self.width - 1) // 2
+        return range(first, first + self.width)
+
+    @property
+    def lit(self) -> dict[int, float]:
+        return {TRACKED_PIXEL: TRACKED_A} | ({} if self.stray is None else {self.stray: STRAY_A})
+
+    @property
+    def shut(self) -> frozenset[int]:
+        if not self.on:
+            return frozenset()
+        return frozenset(range(FIRST_PIXEL, LAST_PIXEL + 1)) - frozenset(self.pixels)
+
+
+def window_points(widths=WINDOW_WIDTHS) -> list[WindowPoint]:
+    points = []
+    for width in widths:
+        for on in (True, False):
+            alone = WindowPoint(width, None, on)
+            points.append(alone)
+            points += [WindowPoint(width, stray, on) for stray in range(FIRST_PIXEL, LAST_PIXEL + 1)
+                       if stray not in alone.pixels]
+    return points
+
+
+def window_rows(points: list[WindowPoint], text: str, source: str) -> list[tuple[WindowPoint, float, float]]:
+    """Each point with a stray, its reading and the reading of the tracked spot alone, in px."""
+    readings = {}
+    for n, point in enumerate(points):
+        vc = printed(text, f"case_{n}", source)
+        if not 0.0 <= vc <= 2.0:
+            raise RecordError(f"{source}: vc = {vc} V for {point}, outside any sane range")
+        readings[point] = position(vc, VB_FIRST_V, VB_LAST_V)
+    rows = []
+    for point in points:
+        if point.stray is None:
+            continue
+        alone = WindowPoint(point.width, None, point.on)
+        if alone not in readings:
+            raise RecordError(f"{source}: no reading of the tracked spot alone in the {point.width} px window")
+        rows.append((point, readings[alone], readings[point]))
+    return rows
+
+
 # JOBS
 
 def model_two_spot(corner: Corner, work: Path) -> list[tuple[Case, float, float]]:
@@ -292,6 +352,13 @@ def model_two_spot(corner: Corner, work: Path) -> list[tuple[Case, float, float]
     text = run_ngspice(work, "two_spot", model_sweep_deck(corner.vdd, corner.cell, corner.osdi, cases))
     return [two_spot_row(corner.name, case, printed(text, f"case_{n}", f"{work}/two_spot.log"))
             for n, case in enumerate(cases)]
+
+
+def model_window(corner: Corner, work: Path) -> list[tuple[WindowPoint, float, float]]:
+    points = window_points()
+    deck = model_points_deck("Icentra model, a tracked spot in a window and a stray spot outside it", corner.vdd,
+                             corner.cell, corner.osdi, [(point.lit, point.shut) for point in points])
+    return window_rows(points, run_ngspice(work, "window", deck), f"{work}/window.log")
 
 
 def transistor_two_spot(corner: Corner, work: Path, ratio: float) -> list[tuple[Case, float, float]]:
@@ -362,6 +429,16 @@ def two_spot_lines(corner: str, rows, netlist: str | None = None) -> list[str]:
     return lines
 
 
+def window_lines(corner: str, rows) -> list[str]:
+    lines = []
+    for point, alone, at in rows:
+        fields = [corner, str(point.width), str(point.pixels[0]), str(point.pixels[-1]), str(TRACKED_PIXEL),
+                  str(point.stray), "on" if point.on else "off", f"{alone:.4f}", f"{at:.4f}",
+                  significant(at - alone, 4)]
+        lines.append(",".join(fields))
+    return lines
+
+
 def transistor_two_spot_rows(results: dict) -> list:
     rows = [row for ratio in TRANSISTOR_RATIOS for row in results[("two_spot", "transistors", ratio)]]
     return sorted(rows, key=lambda row: (row[0].separation, row[0].ratio))
@@ -411,6 +488,15 @@ def write_records(out: Path, results: dict, names: list[str], netlist: str, sour
            TRIM_COLUMNS + ",netlist",
            [f"{TRANSISTOR_CORNER},{code},{significant(results[('trim', 'transistors', code)], 5)},{netlist}"
             for code in TRANSISTOR_CODES])
+
+    record("window_model.csv",
+           f"every row is the fitted Verilog-A model at its corner, a DC operating point with the trim at code 16, "
+           f"a tracked spot of {TRACKED_A * 1e9:g} nA on pixel {TRACKED_PIXEL} in the middle of a window of window_px "
+           f"pixels and a stray spot of {STRAY_A * 1e9:g} nA outside it; with the window on every pixel outside it "
+           "is shut, with it off every pixel is enabled; shift_px is the reading less that of the tracked spot "
+           "alone in the same state",
+           WINDOW_COLUMNS,
+           [line for name in names for line in window_lines(name, results[("window", name)])])
     return sizes
 
 
@@ -437,6 +523,21 @@ def print_summary(results: dict, names: list[str]) -> None:
     for case, at, mean in transistor_two_spot_rows(results):
         two_spot_gap = max(two_spot_gap, abs(model[case] - (at - mean)))
         print(f"{case.separation:>10} {case.ratio:8.4f} {model[case]:8.4f} {at - mean:11.4f}")
+
+    print("worst two-spot gap of the model from the transistors, px")
+    print("separation      gap")
+    for separation in sorted({case.separation for case, _, _ in transistor_two_spot_rows(results)}):
+        gap = max(abs(model[case] - (at - mean)) for case, at, mean in transistor_two_spot_rows(results)
+                  if case.separation == separation)
+        print(f"{separation:>10} {gap:8.4f}")
+
+    print("worst shift of the reading by a stray spot outside the window, px")
+    print("    corner   window       on      off")
+    for name in names:
+        for width in WINDOW_WIDTHS:
+            worst = {on: max(abs(at - alone) for point, alone, at in results[("window", name)]
+                             if point.width == width and point.on == on) for on in (True, False)}
+            print(f"{name:>10} {width:>8} {worst[True]:8.4f} {worst[False]:8.4f}")
 
     print(f"bandwidth at {TRANSISTOR_CORNER}, kHz")
     print("    iph_na    model transistors")
@@ -479,6 +580,7 @@ def plan_jobs(corners: list[Corner], work: Path) -> dict:
         jobs[("two_spot", "transistors", ratio)] = (transistor_two_spot, typical, typical_folder, ratio)
     for corner in corners:
         jobs[("two_spot", "model", corner.name)] = (model_two_spot, corner, folders[corner.name])
+        jobs[("window", corner.name)] = (model_window, corner, folders[corner.name])
     for idc_na in TRANSISTOR_BANDWIDTH_NA:
         jobs[("bandwidth", "transistors", idc_na)] = (bandwidth, typical, typical_folder, idc_na, True)
     for code in TRANSISTOR_CODES:
