@@ -219,18 +219,22 @@ three from the reading.
        intensity-weighted mean, because each pair is linear for about 8 px either side of its
        tap.
      - costs the headline
-     - The table states the weakness in a stretch row. The window mode, which shuts the pixels
-       away from the tracked spot, is the product's answer and is not built yet.
-     - stretch row ``two_spot_wide`` (70 nA on pixel 2, 10 to 90 nA on pixel 15)
+     - The table states the weakness in a stretch row. The window mode is the product's answer:
+       the microcontroller writes a window around the tracked spot, and every pixel outside it
+       steers its copy into vss.
+     - stretch row ``two_spot_wide`` (70 nA on pixel 2, 10 to 90 nA on pixel 15); row
+       ``window_rejection`` (50 nA on pixel 8, a 90 nA stray spot on pixel 15 and then on pixel
+       1, window 5 to 11, written by the register in the run); the model's window record
    * - A PMOS pass on M6's gates is in weak inversion at ss_cold
      - Bandwidth at ss_cold and 11.6 nA: a pass on the gates would see only 0.84 V of drive and
        put a pole near 5 kHz on M6's gates.
      - blocks the bandwidth row
-     - The window mode's enable will steer M6's drains into the tail or into vss through a PMOS
-       pair whose sources sit at the tail. It belongs to the window mode, which is not built
-       yet. The drawn TIA joins the M6 drains to tail on one short metal2 run that the pair can
-       later break.
-     - not covered yet; ``signoff/pending`` lists the window mode
+     - Each TIA steers M6's drains into the tail or into vss through a PMOS pair (M13, M14)
+       whose sources sit at the tail's level, with a local inverter. M6's gates are never
+       switched, so M5 and M6 stay biased while the pixel is shut.
+     - ``bandwidth`` and ``bandwidth_stretch`` with the steering in place; row
+       ``disabled_pixel_leak``; stretch row ``enable_return`` (pixel 12 enabled under 100 nA,
+       every corner)
    * - The TIA's circuit faults stop testing once the TIA is drawn
      - Both TIA faults patched only the schematic, while signoff simulates the extraction of the
        unpatched layout.
