@@ -168,11 +168,21 @@ def pair_deck(header: Path, netlist: Path, ndiode_v: list[float]) -> str:
             tap = tap_voltage(pixel)
             lines += [f"alter it{pixel} dc={current:g}",
                       f"dc vvc {tap - SWEEP_HALF_V:.4f} {tap + SWEEP_HALF_V:.4f} {SWEEP_STEP_V:.4f}",
-                      f"wrdata pair_{pixel}_{j}.txt i(vnd) i(vvcd)"]
-            if pixel == DEFAULT_FIT_PIXEL:
-                lines += [f"alter vvc dc={tap:.4f}", "op", f"let vt = v(tail{pixel})",
-                          f'echo "tail_v_{j} = $&vt"']
-            lines.append(f"alter it{pixel} dc={DARK_TAIL_A:g}")
+                      f"wrdata pair_{pixel}_{j}.txt i(vnd) i(vvcd)",
+                      f"alter it{pixel} dc={DARK_TAIL_A:g}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def tail_deck(header: Path, netlist: Path, ndiode_v: list[float]) -> str:
+    """The fitted pixel's tail level at each tail current, vc on its tap."""
+    pixel = DEFAULT_FIT_PIXEL
+    lines = _preamble("Icentra model fit, tail levels through the core's ports", header, netlist)
+    lines += _core_fixture(f"vnd ndiode 0 dc {ndiode_v[0]:.5f}", vc=tap_voltage(pixel))
+    lines += [".control", "set num_threads=1"]
+    for j, current in enumerate(TAIL_CURRENTS_A):
+        lines += [f"alter vnd dc={ndiode_v[j]:.5f}", f"alter it{pixel} dc={current:g}", "op",
+                  f"let vt = v(tail{pixel})", f'echo "tail_v_{j} = $&vt"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -418,16 +428,51 @@ def compile_model(root: Path, folder: Path) -> Path:
     return osdi
 
 
-def run_bench(root: Path, folder: Path, header: Path, netlist: Path, vdd: float) -> list[tuple[str, str]]:
-    for label, path in (("header", header), ("netlist", netlist), ("deck", root / TWO_SPOT_DECK),
-                        ("channel", root / CHANNEL_INCLUDE), ("wires", root / WIRES_INCLUDE)):
+def summer_and_tia(folder: Path, header: Path, netlist: Path):
+    """Ladder resistance and the TIA's fit. The TIA's tail is held at the level that a pair
+    gives it at four times each photocurrent, with the summer's diode at its own level."""
+    summer_log = run_ngspice(folder, "summer", summer_deck(header, netlist))
+    r_ladder = (VB_LAST_V - VB_FIRST_V) / printed(summer_log, "ladder_a", "summer.log")
+
+    tail_ndiode = ndiode_for(folder, [current / 2 for current in TAIL_CURRENTS_A])
+    tail_log = run_ngspice(folder, "tails", tail_deck(header, netlist, tail_ndiode))
+    tail_v = [printed(tail_log, f"tail_v_{j}", "tails.log") for j in range(len(TAIL_CURRENTS_A))]
+    tail_levels = np.log(np.array(TAIL_CURRENTS_A))
+    tia_tail_v = [float(np.interp(math.log(4 * current), tail_levels, tail_v)) for current in TIA_CURRENTS_A]
+
+    tia_log = run_ngspice(folder, "tia", tia_deck(header, netlist, tia_tail_v))
+    copies = [printed(tia_log, f"copy_{n}", "tia.log") for n in range(len(TIA_CURRENTS_A))]
+    ph_v = [printed(tia_log, f"ph_v_{n}", "tia.log") for n in range(len(TIA_CURRENTS_A))]
+    poles = [pole_of(folder / f"tia_ac_{n}.txt") for n in range(len(TIA_CURRENTS_A))]
+    return r_ladder, fit_tia(TIA_CURRENTS_A, copies, poles, ph_v[TIA_CURRENTS_A.index(10e-9)])
+
+
+def check_inputs(header: Path, netlist: Path, cells) -> str:
+    for label, path in (("header", header), ("netlist", netlist)):
         if not path.is_file():
             raise BenchError(f"{label} file {path} does not exist")
-    folder.mkdir(parents=True, exist_ok=True)
     netlist_text = netlist.read_text(errors="replace")
-    for cell in ("core", "tia", "bias", "trim_dac"):
+    for cell in cells:
         if not re.search(rf"^\.subckt\s+{cell}\s", netlist_text, re.IGNORECASE | re.MULTILINE):
             raise BenchError(f"{netlist} has no .subckt {cell}")
+    return netlist_text
+
+
+def copy_bench(root: Path, folder: Path, header: Path, netlist: Path, vdd: float) -> list[tuple[str, str]]:
+    """The TIA's fit alone, the short bench of the copy-ratio row."""
+    check_inputs(header, netlist, ("core", "tia", "bias"))
+    folder.mkdir(parents=True, exist_ok=True)
+    _, tia = summer_and_tia(folder, header, netlist)
+    return [("copy_ratio", f"{tia.copy_ratio:.5f}"), ("tia_pole_10n_khz", f"{tia.fp[0] / 1e3:.3f}")]
+
+
+def run_bench(root: Path, folder: Path, header: Path, netlist: Path, vdd: float) -> list[tuple[str, str]]:
+    for label, path in (("deck", root / TWO_SPOT_DECK), ("channel", root / CHANNEL_INCLUDE),
+                        ("wires", root / WIRES_INCLUDE)):
+        if not path.is_file():
+            raise BenchError(f"{label} file {path} does not exist")
+    netlist_text = check_inputs(header, netlist, ("core", "tia", "bias", "trim_dac"))
+    folder.mkdir(parents=True, exist_ok=True)
     extracted = bool(EXTRACTED_CORE.search(netlist_text))
     # Copies beside the fitted model, for the records that set transistors beside it
     for source, name in ((header, "header.spice"), (netlist, "cells.spice")):
@@ -437,25 +482,15 @@ def run_bench(root: Path, folder: Path, header: Path, netlist: Path, vdd: float)
     osdi = compile_model(root, folder)
 
     # BLOCK RUNS AND FITS
-    summer_log = run_ngspice(folder, "summer", summer_deck(header, netlist))
-    r_ladder = (VB_LAST_V - VB_FIRST_V) / printed(summer_log, "ladder_a", "summer.log")
+    r_ladder, tia = summer_and_tia(folder, header, netlist)
     summer = summer_fit(folder)
 
     pair_ndiode = ndiode_for(folder, [current / 2 for current in TAIL_CURRENTS_A])
-    pair_log = run_ngspice(folder, "pairs", pair_deck(header, netlist, pair_ndiode))
+    run_ngspice(folder, "pairs", pair_deck(header, netlist, pair_ndiode))
     split = fit_split(split_sweeps(folder), TAP_MID_V)
-    tail_v = [printed(pair_log, f"tail_v_{j}", "pairs.log") for j in range(len(TAIL_CURRENTS_A))]
 
     run_ngspice(folder, "dac", dac_deck(header, netlist))
     dac = dac_unit_fit(folder)
-
-    tail_levels = np.log(np.array(TAIL_CURRENTS_A))
-    tia_tail_v = [float(np.interp(math.log(4 * current), tail_levels, tail_v)) for current in TIA_CURRENTS_A]
-    tia_log = run_ngspice(folder, "tia", tia_deck(header, netlist, tia_tail_v))
-    copies = [printed(tia_log, f"copy_{n}", "tia.log") for n in range(len(TIA_CURRENTS_A))]
-    ph_v = [printed(tia_log, f"ph_v_{n}", "tia.log") for n in range(len(TIA_CURRENTS_A))]
-    poles = [pole_of(folder / f"tia_ac_{n}.txt") for n in range(len(TIA_CURRENTS_A))]
-    tia = fit_tia(TIA_CURRENTS_A, copies, poles, ph_v[TIA_CURRENTS_A.index(10e-9)])
 
     capacitance_log = run_ngspice(folder, "capacitance",
                                   capacitance_deck(header, netlist, ndiode_for(folder, [TAIL_REF_A / 2])[0]))
@@ -516,10 +551,11 @@ def run_bench(root: Path, folder: Path, header: Path, netlist: Path, vdd: float)
 
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        print("usage: python3 -m icentra.model_bench (under signoff, which sets SIGNOFF_DIR, "
+    if argv not in ([], ["copy"]):
+        print("usage: python3 -m icentra.model_bench [copy] (under signoff, which sets SIGNOFF_DIR, "
               "SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD)", file=sys.stderr)
         return 2
+    bench = copy_bench if argv else run_bench
     try:
         values = {}
         for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
@@ -531,8 +567,8 @@ def main(argv: list[str] | None = None) -> int:
             vdd = float(values["SIGNOFF_VDD"])
         except ValueError:
             raise BenchError(f"SIGNOFF_VDD={values['SIGNOFF_VDD']} is not a number") from None
-        figures = run_bench(Path.cwd(), Path(values["SIGNOFF_DIR"]), Path(values["SIGNOFF_HEADER"]),
-                            Path(values["SIGNOFF_NETLIST"]), vdd)
+        figures = bench(Path.cwd(), Path(values["SIGNOFF_DIR"]), Path(values["SIGNOFF_HEADER"]),
+                        Path(values["SIGNOFF_NETLIST"]), vdd)
     except (BenchError, FitError) as error:
         print(f"icentra.model_bench: {error}", file=sys.stderr)
         return 1
