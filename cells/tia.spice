@@ -32,9 +32,9 @@ xm12 ph ph vref vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58
 
 * PIXEL ENABLE
 * The copy is steered at M6's drains, never at its gates, so M5 and M6 stay biased while the
-* pixel is shut and it returns as soon as the tail recharges. The pair's sources sit at the
-* tail's level (1.3 to 1.5 V), so the selected side is strongly on at every corner, and the
-* other side's gate is 0.4 V or more past its source.
+* pixel is shut and it returns as soon as the tail recharges. The tail sits 1.0 to 1.2 V up at
+* 10 nA, so M13 is strongly on with its gate at 0 V, and M14's gate is 0.5 V or more above its
+* source while the pixel counts.
 xm13 copy enb tail vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.344 as=0.344 pd=2.5 ps=2.5  $ to the tail; 400 nA at 100 nA drops under 10 mV, L 0.5 keeps its leakage off a dark tail
 xm14 copy en vss vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.344 as=0.344 pd=2.5 ps=2.5  $ to vss, sized as M13
 xm15 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.172 as=0.172 pd=1.66 ps=1.66  $ local inverter, least size, it only swings M13's gate

@@ -120,8 +120,7 @@ class Run:
             raise DatasheetError(f"{report_path}: verdict {self.verdict}, a datasheet needs a whole run "
                                  "that ended SIGNOFF PASS or SIGNOFF OPEN")
         # report.json holds no date, so the file's time stands for the run's end
-        stamp = datetime.fromtimestamp(report_path.stat().st_mtime, tz=timezone.utc)
-        self.date = stamp.strftime("%Y-%m-%d %H:%M UTC")
+        self.date = datetime.fromtimestamp(report_path.stat().st_mtime, tz=timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
 
         table_path = folder / "spec/table.md"
         self.table = [line.rstrip() for line in read(table_path, "specification table").splitlines() if line.strip()]
@@ -323,7 +322,9 @@ def plots(run: Run, records: dict, folder: Path) -> None:
     save(made, "trim")
 
     made, axis = figure(height=2.4)
-    axis.plot(*read_wave(run.folder / "spec/window_rejection/tt/window_rejection.txt"), linewidth=1)
+    settled = [point for point in zip(*read_wave(run.folder / "spec/window_rejection/tt/window_rejection.txt"))
+               if point[0] >= 20]
+    axis.plot(*zip(*settled), linewidth=1)
     axis.set(xlabel="time (us)", ylabel="position (px)")
     save(made, "window")
 

@@ -6,16 +6,19 @@ pixel array it sits. Each photocurrent enters an active-input current mirror, wh
 feeds the tail of a PMOS pair linearized with symmetric diffusers. One gate of each pair sits on
 a tap of a res_high_po ladder and the other on vC, and an NMOS mirror sums the branch currents
 and closes the loop on vC. A 5-bit current DAC at vC, whose unit is a copy of the summed tail
-current, trims the offset on the production tester.
+current, trims the offset on the production tester. A window register, written by the
+microcontroller over a serial port, can shut every pixel outside a window, so that a stray spot
+or a reflection there no longer moves the reading.
 
 ```
  ph1..ph16 ──► tia[i] ──(4·iph)──► pair[i] ◄── ladder tap[i] ◄── vb_first … vb_last
-                 ▲                   │  ▲
+   en[i] ───────┤                    │  ▲
    ibias ─► bias ┘ vref, nbias, ncas │  └────────────── vc ──► output (1 pF)
                                      ▼                   ▲
                                  summer (NMOS) ──────────┤
                                      │ gate              │
                                      └──► trim_dac ◄─ trim[4:0]
+ sclk, sdi, cs_n, rst_n ─► window (logic) ─► en[1:16], sdo
 ```
 
 ## Results
@@ -26,51 +29,63 @@ corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C) and ff_hot (ff, 1.89 V, 70 C
 (bias, the sixteen TIAs, the core and the DAC) is simulated from its drawn layout, extracted by
 Magic with capacitance, and the top level's own wire loads come from the extraction of the whole
 drawn channel. Trim rows use 20 fixed-seed mismatch samples. All six configurations end SIGNOFF
-PASS. The run took 18 min 51 s on 8 cores (`make test` 1,128 s), of which the channel's rows took
-684 s and its two planted circuit faults 250 s. The table is signoff's own `spec/table.md` of
-`signoff/icentra.toml` from that run. `doc/datasheet.md` and `doc/records` were written in the
-same clean clone from that run's folder (`make records`, then `make datasheet`).
+PASS. The run took 22 min 4 s on 8 cores (`make test` 1,320 s), of which the channel's rows took
+987 s and its three planted faults 56 s. The table is signoff's own `spec/table.md` of
+`signoff/icentra.toml` from that run. The window register's rows are at no corner and stand at
+tt. `doc/datasheet.md` and `doc/records` were written in the same clean clone from that run's
+folder (`make records`, then `make datasheet`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| TIA loop phase margin, photocurrent 1 nA to 100 nA | at least 45 | 81.335 | deg | ss_cold iph=1n | 81.335 | 86.706 | met |
-| Centroid loop phase margin at vC, uniform light 1 nA to 100 nA a pixel | at least 45 | 73.043 | deg | ff_hot iph=100n | 73.043 | 88.012 | met |
-| One spot at 10 nA stepped across all sixteen pixels, worst deviation from the best-fit line, typical | at most 0.3 | 0.00893 | px | tt | 0.00893 | 0.00893 | met |
-| One spot at 10 nA stepped across all sixteen pixels, worst deviation from the best-fit line | at most 0.3 | 0.011265 | px | ff_hot | 0.00744 | 0.011265 | met |
-| Spot straddling two adjacent pixels at 10 nA each, worst deviation from the best-fit line, extracted core | at most 0.3 | 0.0068 | px | ff_hot | 0.004628 | 0.0068 | met |
-| 70 nA on pixel 4, 10 to 90 nA on pixel 12, worst distance from the intensity-weighted mean | at most 0.5 | 0.14927 | px | ss_cold | 0.081022 | 0.14927 | met |
-| Offset after trim under uniform 10 nA light | at least -0.06, at most 0.06 | -0.022719 | px | tt sample 9 | -0.022719 | 0.021732 | met |
-| Offset with the trim code held, uniform 1, 10 and 100 nA light | at least -0.3, at most 0.3 | -0.14036 | px | ff_hot sample 20 | -0.14036 | 0.096061 | met |
-| Untrimmed offset under uniform 10 nA light, mean plus and minus three sigma | at least -0.5, at most 0.5 | 0.33054 | px | tt, 3sigma of 20 samples | -0.1546 | 0.33054 | met (stretch) |
-| -3 dB bandwidth, pixels 5 and 12 at 11.6 nA with 3.1 nA in antiphase | at least 20 | 54.079 | kHz | ff_hot | 54.079 | 55.535 | met |
-| -3 dB bandwidth, stretch | at least 50 | 54.079 | kHz | ff_hot | 54.079 | 55.535 | met (stretch) |
-| Supply current with every pixel at 10 nA, photocurrent and ladder current excluded | at most 80 | 38.526 | uA | tt | 38.526 | 38.526 | met |
-| Largest gap between the model's and the transistors' two-spot error curves | at most 0.1 | 0.009733 | px | ss_cold | 0.0052 | 0.009733 | met |
-| Settling to 0.1 px after pixel 12 steps from dark to 10 nA beside a steady 10 nA spot on pixel 4, recorded without a bound | no limit | 17.198 | us | tt | 15.451 | 19.434 | measured (stretch) |
-| Largest excursion in the same 10 nA step, recorded without a bound | no limit | 0.17716 | px | tt | 0.13271 | 0.24737 | measured (stretch) |
-| Settling to 0.1 px after pixel 12 steps from dark to 1 nA beside a steady 1 nA spot on pixel 4, recorded without a bound | no limit | 79.664 | us | tt | 77.401 | 137.07 | measured (stretch) |
-| Largest excursion in the same 1 nA step, recorded without a bound | no limit | 0.074339 | px | tt | 0.046847 | 0.12394 | measured (stretch) |
-| Settling to 0.1 px after a 10 nA spot moves from pixel 8 to pixel 9 with a 1 us edge, recorded without a bound | no limit | 9.8118 | us | tt | 9.7767 | 20.217 | measured (stretch) |
-| Largest excursion in the same spot hop, recorded without a bound | no limit | 0.73158 | px | tt | 0.56801 | 0.92416 | measured (stretch) |
-| One 1 nA spot stepped across all sixteen pixels, worst distance from the lit pixel, no fit, untrimmed | at most 0.5 | 0.27113 | px | ff_hot | 0.18987 | 0.27113 | met |
-| Shift of vC under one 1 nA spot when vc sinks the largest allowed DC load of 10 pA | at most 0.05 | 0.015647 | px | ff_hot | 0.014599 | 0.015647 | met |
-| -3 dB bandwidth, pixels 5 and 12 at 2.2 nA with 2.0 nA in antiphase | at least 8.6 | 11.252 | kHz | ff_hot iac=2.0n idc=2.2n | 11.252 | 12.109 | met |
-| 70 nA on pixel 2, 10 to 90 nA on pixel 15, worst distance from the intensity-weighted mean | at most 0.5 | 0.37209 | px | ff_hot | 0.30002 | 0.37209 | met (stretch) |
-| Offset of a spot on pixels 8 and 9 at 10 nA each with the trim code held, mean plus and minus three sigma | at least -0.3, at most 0.3 | -0.33454 | px | ff_hot, 3sigma of 20 samples | -0.33454 | 0.19465 | missed (stretch) |
-| Copy ratio fitted from the TIA cell at 10 nA, within 5 % of the drawn 4 | at least 3.8, at most 4.2 | 4.0057 |  | ss_cold | 4.002 | 4.0057 | met |
+| TIA loop phase margin, photocurrent 1 nA to 100 nA | at least 45 | 81.319 | deg | ss_cold iph=1n | 81.319 | 86.701 | met |
+| Centroid loop phase margin at vC, uniform light 1 nA to 100 nA a pixel | at least 45 | 73.178 | deg | ff_hot iph=100n | 73.178 | 88.247 | met |
+| One spot at 10 nA stepped across all sixteen pixels, worst deviation from the best-fit line, typical | at most 0.3 | 0.009546 | px | tt | 0.009546 | 0.009546 | met |
+| One spot at 10 nA stepped across all sixteen pixels, worst deviation from the best-fit line | at most 0.3 | 0.011877 | px | ff_hot | 0.008119 | 0.011877 | met |
+| Spot straddling two adjacent pixels at 10 nA each, worst deviation from the best-fit line, extracted core | at most 0.3 | 0.007083 | px | ff_hot | 0.004968 | 0.007083 | met |
+| 70 nA on pixel 4, 10 to 90 nA on pixel 12, worst distance from the intensity-weighted mean | at most 0.5 | 0.14987 | px | ss_cold | 0.081689 | 0.14987 | met |
+| Offset after trim under uniform 10 nA light | at least -0.06, at most 0.06 | 0.033773 | px | tt sample 14 | -0.023791 | 0.033773 | met |
+| Offset with the trim code held, uniform 1, 10 and 100 nA light | at least -0.3, at most 0.3 | -0.18412 | px | ff_hot sample 12 | -0.18412 | 0.096289 | met |
+| Untrimmed offset under uniform 10 nA light, mean plus and minus three sigma | at least -0.5, at most 0.5 | 0.35533 | px | tt, 3sigma of 20 samples | -0.20511 | 0.35533 | met (stretch) |
+| -3 dB bandwidth, pixels 5 and 12 at 11.6 nA with 3.1 nA in antiphase | at least 20 | 54.126 | kHz | ff_hot | 54.126 | 55.468 | met |
+| -3 dB bandwidth, stretch | at least 50 | 54.126 | kHz | ff_hot | 54.126 | 55.468 | met (stretch) |
+| Supply current with every pixel at 10 nA, photocurrent and ladder current excluded | at most 80 | 38.527 | uA | tt | 38.527 | 38.527 | met |
+| Largest gap between the model's and the transistors' two-spot error curves | at most 0.1 | 0.012467 | px | ss_cold | 0.005467 | 0.012467 | met |
+| Window register against its reference model, every window, the off state, cut and refused frames | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Unknown or floating outputs of the window register after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routed window register, setup slack at the slow corner (ss, 1.60 V, 100 C), sclk at 20 MHz, 5 % derate | at least 0 | 0.543 | ns | tt | 0.543 | 0.543 | met |
+| Routed window register, hold slack at the slow corner | at least 0 | 0.913 | ns | tt | 0.913 | 0.913 | met |
+| Routed window register, setup slack at the fast corner (ff, 1.95 V, -40 C) | at least 0 | 3.297 | ns | tt | 3.297 | 3.297 | met |
+| Routed window register, hold slack at the fast corner | at least 0 | 0.258 | ns | tt | 0.258 | 0.258 | met |
+| Routed window register, violations left by the detailed router | at most 0 | 0 |  | tt | 0 | 0 | met |
+| 50 nA on pixel 8 with a 90 nA stray spot on pixel 15, then on pixel 1, window on pixels 5 to 11, worst distance from pixel 8's reading alone | at most 0.05 | 0.02354 | px | ff_hot | 0.0010667 | 0.02354 | met |
+| Settling to 0.1 px of the final reading after the window is written, from the frame's ninth bit, recorded without a bound | no limit | 4.5194 | us | tt | 3.7978 | 5.1428 | measured (stretch) |
+| Shift of a lone 1 nA spot when a shut pixel far from it is lit at 100 nA | at most 0.02 | 0.0073133 | px | ff_hot | 0.0023933 | 0.0073133 | met |
+| Settling to 0.1 px after pixel 12 under 100 nA is enabled beside a steady 10 nA spot on pixel 4 | no limit | 3.8339 | us | tt | 3.7553 | 4.0242 | measured (stretch) |
+| Settling to 0.1 px after pixel 12 steps from dark to 10 nA beside a steady 10 nA spot on pixel 4, recorded without a bound | no limit | 17.169 | us | tt | 15.443 | 19.312 | measured (stretch) |
+| Largest excursion in the same 10 nA step, recorded without a bound | no limit | 0.17564 | px | tt | 0.13196 | 0.24411 | measured (stretch) |
+| Settling to 0.1 px after pixel 12 steps from dark to 1 nA beside a steady 1 nA spot on pixel 4, recorded without a bound | no limit | 79.499 | us | tt | 77.541 | 131.24 | measured (stretch) |
+| Largest excursion in the same 1 nA step, recorded without a bound | no limit | 0.066451 | px | tt | 0.039472 | 0.11625 | measured (stretch) |
+| Settling to 0.1 px after a 10 nA spot moves from pixel 8 to pixel 9 with a 1 us edge, recorded without a bound | no limit | 9.8792 | us | tt | 9.8792 | 19.884 | measured (stretch) |
+| Largest excursion in the same spot hop, recorded without a bound | no limit | 0.74248 | px | tt | 0.57498 | 0.9422 | measured (stretch) |
+| One 1 nA spot stepped across all sixteen pixels, worst distance from the lit pixel, no fit, untrimmed | at most 0.5 | 0.3348 | px | ff_hot | 0.22933 | 0.3348 | met |
+| Shift of vC under one 1 nA spot when vc sinks the largest allowed DC load of 10 pA | at most 0.05 | 0.015482 | px | ff_hot | 0.014506 | 0.015482 | met |
+| -3 dB bandwidth, pixels 5 and 12 at 2.2 nA with 2.0 nA in antiphase | at least 8.6 | 11.28 | kHz | ff_hot iac=2.0n idc=2.2n | 11.28 | 12.101 | met |
+| 70 nA on pixel 2, 10 to 90 nA on pixel 15, worst distance from the intensity-weighted mean | at most 0.5 | 0.37089 | px | ff_hot | 0.29909 | 0.37089 | met (stretch) |
+| Offset of a spot on pixels 8 and 9 at 10 nA each with the trim code held, mean plus and minus three sigma | at least -0.3, at most 0.3 | -0.39254 | px | ff_hot, 3sigma of 20 samples | -0.39254 | 0.34247 | missed (stretch) |
+| Copy ratio fitted from the TIA cell at 10 nA, within 5 % of the drawn 4 | at least 3.8, at most 4.2 | 4.0055 |  | ss_cold | 4.0019 | 4.0055 | met |
 | Summer ratio fitted through the core's ports at 40 nA, mid-ladder, within 5 % of the drawn 1 | at least 0.95, at most 1.05 | 0.98702 |  | ss_cold | 0.98702 | 0.99948 | met |
-| Model's worst two-spot error, separations 1 to 8 px, ratios 1/9 to 9, brighter spot at 90 nA | at most 0.5 | 0.2256 | px | ss_cold | 0.18867 | 0.2256 | met |
+| Model's worst two-spot error, separations 1 to 8 px, ratios 1/9 to 9, brighter spot at 90 nA | at most 0.5 | 0.22413 | px | ss_cold | 0.18873 | 0.22413 | met |
 
 The whole drawn channel, from `signoff run signoff/channel.toml` in the same run:
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
-| LVS, Magic extraction and netgen, against every cell file | match |
+| LVS, Magic extraction and netgen, against every cell file | 464 devices and 43 ports match |
 | LEF abstract written by Magic | signoff's lef check passed (size, every pin on its own net's metal, all metal under a pin or an obstruction) |
-| One 10 nA spot across the sixteen pixels on the whole extraction (`channel_function`) | 0.011285 px worst at ff_hot (limit 0.3) |
-| Macro | 733 um by 67 um in the LEF, 49,099 um2 of drawn area |
-| Extracted wiring capacitance | 2,974 fF |
+| One 10 nA spot across the sixteen pixels on the whole extraction (`channel_function`) | 0.011891 px worst at ff_hot (limit 0.3) |
+| Macro | 733 um by 69 um in the LEF, 50,712 um2 of drawn area |
+| Extracted wiring capacitance | 3,225 fF |
 
 The channel draws 38.5 uA from vdd at tt with every pixel at 10 nA, photocurrent and
 ladder current excluded, of which 0.6 uA is the dark clamps' leakers. The 1 uA bias current
@@ -79,16 +94,26 @@ comes from the bench and is not counted.
 The bandwidth stretch of 50 kHz is met at every corner (54.1 kHz at ff_hot), but the aim of
 60 kHz at ff_hot is missed. Drawing the core had cost 10 kHz, and the DAC's wiring on ndiode costs
 4 kHz more, because the summer's diode pole sits near the vC pole at ff_hot
-(`doc/failures/bandwidth-aim-with-every-block-drawn.md`). Under the reference paper's low-light
-case of 2.2 nA it is 11.3 kHz at ff_hot, against the paper's measured 8.6 kHz. The model follows
-the transistors' two-spot error curve within 0.0097 px at every corner, against the
-specification's 0.1 px.
+(`doc/failures/bandwidth-aim-with-every-block-drawn.md`). The pixel enable left it where it was
+(69.1 kHz at ff_hot on the schematics with and without the steering pair, the two within
+0.02 kHz, from scratch `signoff sim` runs of the bandwidth bench in both trees). Under the reference paper's
+low-light case of 2.2 nA it is 11.3 kHz at ff_hot, against the paper's measured 8.6 kHz. The
+model follows the transistors' two-spot error curve within 0.0125 px at every corner, against
+the specification's 0.1 px.
+
+The pixel enable added four devices to every TIA, so each mismatch sample is a new draw and the
+trim rows moved: the worst residual after trim is 0.034 px (0.023 px before), the held code
+stays within 0.184 px and the untrimmed offset is 0.355 px at three sigma (0.140 and 0.331 px
+before). The dim spot's worst distance from its pixel rose from 0.271 to 0.335 px at ff_hot,
+because ngspice's gmin across the steering pair's junctions puts 3 pA into every dark tail
+(`doc/failures/steering-gmin-into-dark-tails.md`).
 
 Two stretch rows state the channel's weaknesses plainly. Two spots far apart (70 nA on pixel 2,
-10 to 90 nA on pixel 15) read within 0.37 px of their weighted mean, under 0.5 px. A spot on
-pixels 8 and 9 read at the held code is off by up to 0.335 px at three sigma at ff_hot, which
-misses the row's 0.3 px, because the uniform trim nulls the mean offset of all sixteen pairs
-while a spot sees only the pairs under it. That row stands in `signoff/pending`.
+10 to 90 nA on pixel 15) read within 0.37 px of their weighted mean, under 0.5 px, and the
+window mode is the product's answer to a stray spot. A spot on pixels 8 and 9 read at the held
+code is off by up to 0.393 px at three sigma at ff_hot, which misses the row's 0.3 px, because
+the uniform trim nulls the mean offset of all sixteen pairs while a spot sees only the pairs
+under it. That row stands in `signoff/pending`.
 
 Every planted fault is caught in the same run:
 
@@ -96,13 +121,14 @@ Every planted fault is caught in the same run:
 |---|---|---|
 | TIA load drawn W/L 1/8 (layout and schematic) | `signoff/icentra.toml` | `tia_phase_margin`, 2.8 deg at ss_cold and 1 nA |
 | M6 drawn as three units (layout and schematic) | `signoff/icentra.toml` | `model_copy_ratio`, 3.002 at ff_hot |
-| two M6 drains on vdd in the TIA's layout | `signoff/tia.toml` | LVS, six pfets against five |
+| the window's last pixel compared exclusively in `rtl/window.sv` | `signoff/icentra.toml` | `window_tb_failures`, 1401 |
+| two M6 drains on vdd in the TIA's layout | `signoff/tia.toml` | LVS, nine pfets against eight |
 | one bit-3 unit of the DAC drawn on bit 4 | `signoff/trim_dac.toml` | LVS, bit 3 and bit 4 one unit off |
 | tail reference drawn at the TIA tail's size | `signoff/bias.toml` | `tail_current`, 0.98 uA at ss_cold |
 | one summer output finger on ndiode | `signoff/core.toml` | LVS |
 
-The scan's best-fit slope is 0.986 at every corner (read position 1.10 px at pixel 1 and
-15.89 px at pixel 16 at tt, scan bench of the same run). Most of this gain error comes from the
+The scan's best-fit slope is 0.985 at every corner (read position 1.11 px at pixel 1 and
+15.88 px at pixel 16 at tt, scan bench of the same run). Most of this gain error comes from the
 summer's ratio, which follows vC through its output device's drain voltage (fitted 0.975 at
 0.25 V and 0.994 at 0.475 V at tt, a scratch look at the model bench's summer sweep). The
 linearity rows judge the deviation from the best-fit line, and no row holds the gain.
@@ -120,6 +146,7 @@ or more, against the 79.5 to 83 degrees that `tia_loop` read at tt then.
 | vb_first, vb_last | input | ladder ends, 0.250 V at pixel 1 and 0.475 V at pixel 16 |
 | vc | output | centroid voltage, 1 + 15·(vC − vb_first)/(vb_last − vb_first) pixels; capacitive load only (1 pF nominal), at most 10 pA of DC load |
 | trim0 … trim4 | input | static trim code, offset binary, code 16 gives no correction; a higher code lowers vC by about 0.05 px a step |
+| en1 … en16 | input | pixel enables, high counts the pixel; from the window register's en outputs, or tied high |
 | ibias | input | 1 uA into the pin |
 | vdd, vss | supply | 1.71 V to 1.89 V |
 
@@ -156,21 +183,82 @@ that failed.
 
 | Figure, from the run above | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Dark to 10 nA beside a steady 10 nA spot, settling to 0.1 px | 14.8 us | 12.9 us | 16.9 us |
-| the same, largest excursion | 0.148 px | 0.108 px | 0.211 px |
-| Dark to 1 nA beside a steady 1 nA spot, settling to 0.1 px | 72.9 us | 72.1 us | 74.5 us |
-| the same, largest excursion | 0.042 px | 0.022 px | 0.081 px |
-| 10 nA spot from pixel 8 to pixel 9 in 1 us, settling to 0.1 px | 8.5 us | 8.9 us | 15.6 us |
-| the same, largest excursion (against the motion) | 0.681 px | 0.541 px | 0.832 px |
+| Dark to 10 nA beside a steady 10 nA spot, settling to 0.1 px | 17.2 us | 15.4 us | 19.3 us |
+| the same, largest excursion | 0.176 px | 0.132 px | 0.244 px |
+| Dark to 1 nA beside a steady 1 nA spot, settling to 0.1 px | 79.5 us | 77.5 us | 131.2 us |
+| the same, largest excursion | 0.066 px | 0.039 px | 0.116 px |
+| 10 nA spot from pixel 8 to pixel 9 in 1 us, settling to 0.1 px | 9.9 us | 9.9 us | 19.9 us |
+| the same, largest excursion (against the motion) | 0.742 px | 0.575 px | 0.942 px |
 
 Without the clamp the same benches read 25.8, 180 and 35.7 us at tt and a 3.1 px excursion
 in the hop (first run of the benches, before the clamp). The excursion of the steps is the
 loop's own overshoot and did not change.
 
+## Window mode
+
+The pairs are linear for about 8 px either side of their tap, so a stray spot or a reflection
+far from the tracked spot pulls the reading (two spots 13 px apart read up to 0.37 px from
+their weighted mean in `two_spot_wide`). The microcontroller can write a window around the
+tracked spot, and every pixel outside it stops counting.
+
+Each TIA steers its copy at M6's drains. M6's four drains meet on a node, copy, and a PMOS pair
+sends it into the tail (M13, gate enb) or into vss (M14, gate en), with a local inverter making
+enb from the pin. M6's gates are never switched, because at ss_cold a PMOS pass on them would
+have only about 0.84 V of drive and sit in weak inversion (design review of the architecture,
+section 20, a hand estimate). The tail sits 1.0 to 1.2 V above
+vss, so M13 is strongly on with its gate at 0 V, while M14's gate sits 0.5 V or more above its
+source (ss_cold and ff_hot at 10 nA, supply bench on the schematics). A shut pixel keeps M5 and
+M6 biased and its photodiode node held, so it returns as soon as its tail recharges.
+
+The window register, `rtl/window.sv`, is written over a serial port (sclk, sdi, cs_n, SPI mode
+0) with one clock and an asynchronous reset. A frame is nine bits, most significant first: the
+first pixel's code (pixel k is code k − 1), the last pixel's code and an on bit. The ninth
+rising edge applies it, so a frame cut short changes nothing, and a frame whose first code lies
+above its last is refused and leaves the window as it was. sdo returns the applied window and,
+as a tenth bit, whether the last frame was refused. Reset turns the window off, so every en is
+high and the channel reads as it does without the window. `rtl/README.md` has the register's
+ports and frame. It drives the enables from flip-flops, so the TIAs never see a decoding glitch.
+
+| Figure, from the run above | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| window_rejection: 50 nA on pixel 8, 90 nA stray on pixel 15 and then on pixel 1, window 5 to 11, worst distance from pixel 8 alone (limit 0.05 px) | 0.0013 px | 0.0011 px | 0.0235 px |
+| settling after the frame's ninth bit, to 0.1 px | 4.5 us | 3.8 us | 5.1 us |
+| disabled_pixel_leak: shut pixel at 100 nA, shift of a lone 1 nA spot (limit 0.02 px) | 0.0029 px | 0.0024 px | 0.0073 px |
+| enable_return: pixel 12 enabled under 100 nA beside a 10 nA spot on pixel 4, settling to 0.1 px | 3.8 us | 3.8 us | 4.0 us |
+
+The rejection bench runs the whole channel on its extracted blocks with the register in the
+run. ngspice's d_cosim runs `rtl/window.sv` in Icarus through a shim with one input and one
+output vector (`benches/window_cosim.sv`), bridges bring its enables to vdd with 3 ns edges
+through 1 kohm, and the bench drives the frame at 20 MHz. With the window off, the stray spot on
+pixel 15 pulls the reading from 8.06 to 12.51 px at tt, and the written window brings it back
+within 0.0013 px. At ff_hot the window leaves 0.024 px, which we take to be the shut dark
+pixels' leakage leaving the reading along with the stray spot's light (not isolated by a run).
+An enabled pixel under 100 nA overshoots by 1.6 to 2.1 px, the loop's own response to a 7 px
+step, and settles in under 4.1 us. The goals of both settling times are 10 us.
+
+The register's testbench (`rtl/window_tb.sv`, Icarus) drives every pair of first and last codes
+with the on bit set in frames of nine, ten and sixteen bits and with it clear, cut frames of 0 to 8 bits, refused frames,
+1000 seeded random frames and resets inside frames. It checks en and sdo against a reference
+model of the decode and counts its failures, and its reset test counts every unknown output
+after reset. `flow/window/run.sh` takes the register through the kit's stock OpenROAD flow
+(sky130hd, 176 cells on a 100 by 100 um die) with sclk at 20 MHz, input delays of 2 to 10 ns
+after sclk's falling edge and sdo due 10 ns before the rising edge, and reports the worst slack
+at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, −40 C) corners with a 5 % derate from
+OpenSTA on the routed design, with one typical set of parasitics at both corners.
+
+| Register figure, from the run above | Result |
+|---|---|
+| testbench failures, unknowns after reset | 0 and 0 |
+| setup and hold slack, slow corner | 0.543 and 0.913 ns |
+| setup and hold slack, fast corner | 3.297 and 0.258 ns |
+| routed DRC violations | 0 |
+
 ## Model
 
 `model/icentra.va` is a Verilog-A model of the whole channel that OpenVAF compiles. Each pixel's
-current passes a TIA pole that follows the current and is copied with the fitted ratio. Each
+current passes a TIA pole that follows the current and is copied with the fitted ratio, and it
+reaches its pair only while its enable is high (a tanh of V(en) about vdd/2, fully on above
+0.7·vdd and fully off below 0.3·vdd). Each
 pair's split is tanh of a fifth-order polynomial in vC minus its tap, whose coefficients are
 polynomials in the log of the tail current plus a term in the tap. The summer adds a fitted
 ratio and offset, the DAC adds (code - 16) units of the summer's current, and vC integrates
@@ -181,8 +269,8 @@ The model bench (`icentra/model_bench.py`, the `model` command bench of
 it:
 
 - the pairs through the core's ports, one tail at a time at 4, 13, 40, 120 and 360 nA, ndiode
-  held at the summer's level for half that current, vcd joined to vc, vc swept 8 px either
-  side of the tap;
+  held at the summer's level for half that current, vcd joined to vc, vc swept 15 px either
+  side of the tap in one-pixel steps;
 - the summer's ratio from the same ports with every tail dark, against vC and the diode
   current, and its diode pole with ndiode driven by a current;
 - the capacitance at vc with one pair lit, the ladder's resistance, the DAC unit from the DAC
@@ -191,21 +279,27 @@ it:
 It then runs the two-spot bench on the compiled model and on the transistors and prints the
 largest gap between the two error curves (`model_agreement`). Project rows hold the model's
 own figures, so that a slip in a fitted block fails a row even where the refitted model
-follows it: the fitted copy ratio within 5 % of 4, the summer ratio within 5 % of 1, and the
+follows it: the fitted copy ratio within 5 % of 4 (from `model_copy`, which runs the model
+bench's TIA fit alone, so that the row and its fault need no whole fit), the summer ratio
+within 5 % of 1, and the
 model's worst two-spot error over separations up to 8 px and ratios from 1/9 to 9 at most
 0.5 px. `make records` runs the longer records on the model (`doc/records/`), with transistor
-points beside them. Beyond 8 px of separation the pairs work outside the fitted sweep and the
-model overstates the two-spot error by up to 0.107 px at 15 px, and its bandwidth reads 5 to
-9 % above the transistors from 1 to 100 nA (`doc/records`, made by `make records` from the
+points beside them: two spots at every separation and ratio, every trim code, bandwidth against
+light, and the window's rejection of a 90 nA stray spot at every pixel outside windows of 3 to
+11 pixels. With the pairs fitted over 15 px either side of their tap, the model follows the transistor points
+within 0.016 px at every separation from 1 to 15 px at tt (0.0155 px at 15 px, where the old fit
+over 8 px overstated the error by up to 0.107 px). Its bandwidth reads up to 9 % above the
+transistors from 1 to 100 nA, and a stray spot outside any window does not move its reading at the
+record's four decimals, because a shut pixel adds nothing in the model (`doc/records`, made by `make records` from the
 model bench of the CI run above, with transistor points at tt on the drawn blocks).
 
 ## Layout
 
 Every block is drawn by its own gdstk script in `layout/`, and the scripts share one MOS
 drawing function (`layout/mos.py`). `layout/centroid.py` places the drawn blocks into one macro
-of 733 um by 67 um (`doc/plots/channel_layout.png`, made by `make layout_plot`), and Magic
+of 733 um by 69 um (`doc/plots/channel_layout.png`, made by `make layout_plot`), and Magic
 writes its LEF abstract (`build/layout/centroid.lef`). Every pin is labelled on metal at the
-macro's edge: ph1 to ph16 on metal3 at the top, trim0 to trim4, vb_first, vb_last and ibias on
+macro's edge: ph1 to ph16 and en1 to en16 on metal3 at the top, trim0 to trim4, vb_first, vb_last and ibias on
 metal3 at the bottom, and vc, vdd and vss on metal2 at the left.
 
 - The core is one row. The pairs sit in pixel order at a pitch of 33.16 um, each in its own
@@ -222,7 +316,10 @@ metal3 at the bottom, and vc, vdd and vss on metal2 at the left.
   nbias and ncas rails join along the row, and each tail drops straight down on metal3 onto its
   pair's tail track. In a TIA, M5 and the four M6 units stand in one row as dummy, 6a, 6b, M5,
   6c, 6d, dummy, with M5 on its own diffusion at the M6 centroid. M1 and M2 are interdigitated
-  and M4 is four 2 um fingers.
+  and M4 is four 2 um fingers. The steering pair sits in a row of its own under the M6 drains'
+  metal2 run, with M13's tail strip straight over the tail drop, and the enable's inverter at the
+  cell's right end with its own substrate tie. en runs up to the cell's top edge on metal3 beside
+  ph. The cell is 29.4 um tall.
 - The bias sits at the end of the TIA row with its vref, ncas and nbias tracks in line with the
   rails. Each diode stands beside its copies, and the vref stack is drawn common-centroid.
 - The DAC sits right of the summer on the core's ndiode and vc buses. Its 47 units and their
@@ -234,17 +331,17 @@ figures are from the clean-clone CI run above, and every configuration ends SIGN
 
 | Block | Configuration | Row | Worst | Area |
 |---|---|---|---|---|
-| TIA | `signoff/tia.toml` | loop phase margin, 1 to 100 nA (the specification's limit, 45 deg) | 81.3 deg at ss_cold, 1 nA | 902 um2 |
+| TIA | `signoff/tia.toml` | loop phase margin, 1 to 100 nA (the specification's limit, 45 deg) | 81.3 deg at ss_cold, 1 nA | 975 um2 |
 | bias | `signoff/bias.toml` | tail current given to a TIA, 1.6 to 2.6 uA | 2.11 to 2.19 uA | 762 um2 |
 | DAC | `signoff/trim_dac.toml` | every code step within 0.5 LSB of one diode-side unit | 0.011 LSB at ss_cold | 6,041 um2 |
 | core | `signoff/core.toml` | straddle on the core alone (the specification's limit, 0.3 px) | 0.0062 px at ff_hot | 14,349 um2 |
-| channel | `signoff/channel.toml` | one 10 nA spot across the sixteen pixels on the whole extraction (0.3 px) | 0.0113 px at ff_hot | 49,099 um2 |
+| channel | `signoff/channel.toml` | one 10 nA spot across the sixteen pixels on the whole extraction (0.3 px) | 0.0119 px at ff_hot | 50,712 um2 |
 
 The top level's own wiring loads the models configuration's decks through
 `benches/centroid_wires.spice`, which `make wires` writes from the extraction of the drawn
-channel less each block's own extraction. It adds 4.5 fF to ndiode, 13 fF to vc and under
+channel less each block's own extraction. It adds 4.6 fF to ndiode, 13 fF to vc and under
 1 fF to each tail and bias line. The committed file comes from `make wires` in the working tree
-before the CI run above, and the extractions of that run give the same values.
+before the CI run above, with every block as drawn there.
 
 ## Use
 
@@ -262,10 +359,14 @@ before the CI run above, and the extractions of that run give the same values.
 | `make model` | compiles the Verilog-A model with OpenVAF, then fits it and sets it against the transistors at every corner |
 | `make records` | the model's records (two spots at every separation and ratio, every trim code, bandwidth against light) into `doc/records/` |
 | `make datasheet` | `doc/datasheet.md` and its plots from the whole run in `build/signoff/icentra` and the records |
+| `make window_tb` | the window register's self-checking testbench in Icarus, with its reset test |
+| `make window_flow` | the window register through the kit's stock OpenROAD flow (sky130hd), slack at the slow and fast corners and the routed DRC count |
+| `make window_rejection` | the channel with the register in the run (d_cosim and Icarus), a window written over the serial port at 20 MHz |
 | `make gmid`, `make diffuser` | the gm/ID tables and the diffuser sweep |
 
-The project needs ngspice, OpenVAF, Magic, netgen, KLayout, Python 3.11 with pytest, gdstk,
-NumPy and matplotlib, the SKY130 kit under `$PDK_ROOT`, and
+The project needs ngspice, OpenVAF, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD
+with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3.11 with pytest, gdstk, NumPy and
+matplotlib, the SKY130 kit under `$PDK_ROOT`, and
 `signoff`, the project's sign-off tool, which runs every bench at every corner and holds each
 figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`,
@@ -279,6 +380,8 @@ which `make test` prints.
 | `benches/` | ngspice decks, one a row, and the trim search's deck |
 | `icentra/` | error extraction, trim search, post scripts, the trim and model command benches and the model's fits |
 | `model/` | the Verilog-A model of the channel |
+| `rtl/` | the window register in SystemVerilog, its testbench and the testbench's script |
+| `flow/` | the window register's configuration, constraints and script for the stock OpenROAD flow |
 | `layout/` | the gdstk scripts of every block and of the channel, the shared MOS drawing function, the LEF script |
 | `signoff/` | the models configuration of the channel, a configuration of each drawn block and of the whole drawn channel, exact copies of the locked limits, the pending list |
 | `crossings/` | the configuration of the crossing corners, run outside CI |

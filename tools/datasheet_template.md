@@ -117,9 +117,10 @@ with the window on, and by up to {window_off:.2f} px with it off.
 
 ![Window](plots/datasheet_window.png)
 
-*Position read from vC at tt with the register in the run (window_rejection bench). Pixel 8 is
-lit at 50 nA, a 90 nA stray spot comes on at pixel 15 at 40 us, the window of pixels 5 to 11 is
-written at 100 us, and the stray spot moves to pixel 1 at 160 us.*
+*Position read from vC at tt with the register in the run (window_rejection bench), from 20 us
+once the channel has settled from its start. Pixel 8 is lit at 50 nA, a 90 nA stray spot comes
+on at pixel 15 at 40 us, the window of pixels 5 to 11 is written at 100 us, and the stray spot
+moves to pixel 1 at 160 us.*
 
 ## Performance
 

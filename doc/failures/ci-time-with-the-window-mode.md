@@ -23,3 +23,6 @@ the 30 minutes that CI aims at. The channel's rows took 1211 s and its three pla
   is 4.0055 from either bench, and the three corners take 35 s.
 - The window logic's rows stand first among the configuration's own rows, so the flow starts
   while the trim search still runs.
+
+The next clean-clone run took 22 min 4 s (`make test` 1,320 s), with the channel's rows at
+987 s and its faults at 56 s.
