@@ -205,6 +205,33 @@ def test_bench_refuses_a_missing_netlist(tmp_path):
         model_bench.run_bench(ROOT, tmp_path / "run", header, tmp_path / "absent.spice", 1.8)
 
 
+def test_copy_bench_refuses_a_netlist_without_the_core(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=1.8\n")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt tia ph tail en vref nbias ncas vdd vss\n.ends tia\n"
+                       ".subckt bias ibias vref nbias ncas vdd vss\n.ends bias\n")
+    with pytest.raises(model_bench.BenchError, match="no .subckt core"):
+        model_bench.copy_bench(ROOT, tmp_path / "run", header, netlist, 1.8)
+
+
+def test_tail_deck_holds_the_fitted_pixel_on_its_tap(tmp_path):
+    deck = model_bench.tail_deck(tmp_path / "header.spice", tmp_path / "netlist.spice",
+                                 [0.5 + 0.01 * j for j in range(len(model_bench.TAIL_CURRENTS_A))])
+    pixel = model_bench.DEFAULT_FIT_PIXEL
+    assert f"vvc vc 0 dc {model_bench.tap_voltage(pixel):.4f} ac 0" in deck
+    for j, current in enumerate(model_bench.TAIL_CURRENTS_A):
+        assert f"alter it{pixel} dc={current:g}" in deck
+        assert f'echo "tail_v_{j} = $&vt"' in deck
+    assert deck.count("\nop\n") == len(model_bench.TAIL_CURRENTS_A)
+
+
+def test_bench_takes_only_the_copy_mode():
+    completed = run_module("icentra.model_bench", "whole")
+    assert completed.returncode == 2
+    assert "usage" in completed.stderr
+
+
 def test_bench_outside_signoff_fails():
     completed = run_module("icentra.model_bench", env={"SIGNOFF_DIR": "", "SIGNOFF_HEADER": "",
                                                         "SIGNOFF_NETLIST": "", "SIGNOFF_VDD": ""})
