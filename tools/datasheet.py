@@ -242,7 +242,7 @@ def code_step(rows: list[dict], corner: str) -> float:
 
 # PLOTS
 
-def plots(run: Run, records: dict, folder: Path) -> None:
+def plots(run: Run, records: dict, samples: list, folder: Path) -> None:
     import matplotlib
 
     matplotlib.use("Agg")
@@ -305,7 +305,7 @@ def plots(run: Run, records: dict, folder: Path) -> None:
     save(made, "bandwidth")
 
     made, (left, right) = figure(2)
-    numbers, untrimmed, trimmed = zip(*trim_samples(run))
+    numbers, untrimmed, trimmed = zip(*samples)
     left.plot(numbers, untrimmed, "o", color="#7f7f7f", markersize=4, fillstyle="none", label="untrimmed (code 16)")
     left.plot(numbers, trimmed, "o", color="#1f77b4", markersize=4, label="trimmed")
     left.set(xlabel=f"mismatch sample at {TRIM_CORNER}", ylabel="offset (px)")
@@ -345,8 +345,8 @@ def signed_range(values: list[float]) -> str:
 def write(args) -> str:
     run = Run(args.run)
     records = {name: read_record(args.records, name) for name in RECORDS}
-    plots(run, records, args.plots)
     samples = trim_samples(run)
+    plots(run, records, samples, args.plots)
     unmet = [f"- {row}: {status}" for row, status in run.statuses if not status.startswith(("met", "measured"))]
     schematic = ("Every block was simulated from its drawn layout, extracted by Magic with capacitance, "
                  "and the top level's wire loads come from the extraction of the whole drawn channel."

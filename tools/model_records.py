@@ -519,16 +519,15 @@ def print_summary(results: dict, names: list[str]) -> None:
     model = {case: at - mean for case, at, mean in results[("two_spot", "model", TRANSISTOR_CORNER)]}
     print(f"two-spot error at {TRANSISTOR_CORNER}, px")
     print("separation    ratio    model transistors")
-    two_spot_gap = 0.0
+    gaps: dict[int, float] = {}
     for case, at, mean in transistor_two_spot_rows(results):
-        two_spot_gap = max(two_spot_gap, abs(model[case] - (at - mean)))
+        gaps[case.separation] = max(gaps.get(case.separation, 0.0), abs(model[case] - (at - mean)))
         print(f"{case.separation:>10} {case.ratio:8.4f} {model[case]:8.4f} {at - mean:11.4f}")
+    two_spot_gap = max(gaps.values())
 
     print("worst two-spot gap of the model from the transistors, px")
     print("separation      gap")
-    for separation in sorted({case.separation for case, _, _ in transistor_two_spot_rows(results)}):
-        gap = max(abs(model[case] - (at - mean)) for case, at, mean in transistor_two_spot_rows(results)
-                  if case.separation == separation)
+    for separation, gap in sorted(gaps.items()):
         print(f"{separation:>10} {gap:8.4f}")
 
     print("worst shift of the reading by a stray spot outside the window, px")
