@@ -5,7 +5,8 @@ vdd vdd 0 {vdd}
 ib 0 ibias dc 1u
 rib ibias 0 100meg
 
-xdut ibias vref nbias ncas vdd 0 bias
+xdut ibias vref nbias ncas pbuf vdd 0 bias
+rpbuf vdd pbuf 100k
 
 * REPLICA TAIL
 * M7 over M8 as drawn in the TIA, with the drain held at the first stage's common source.

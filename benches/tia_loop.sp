@@ -5,7 +5,8 @@ TIA loop gain at the photodiode node
 vdd vdd 0 {vdd}
 ib 0 ibias dc 1u
 rib ibias 0 100meg
-xbias ibias vref nbias ncas vdd 0 bias
+xbias ibias vref nbias ncas pbuf vdd 0 bias
+rpbuf vdd pbuf 100k
 xtia ph tail en vref nbias ncas vdd 0 tia
 ven high 0 {vdd}
 ren en high 1k

@@ -73,7 +73,10 @@ cph16 ph16 0 200f
 * CHANNEL
 * The centroid level is written out here, with the core's vc gates on their own node
 * vcg. The core's vc-side drains, the summer's output, the DAC and the load stay on vc.
-xbias ibias vref nbias ncas vdd 0 bias
+xbias ibias vref nbias ncas pbuf vdd 0 bias
+xbuf vc out oe pbuf vdd 0 buffer
+roe oe high 1k
+cout out 0 10p
 xtia1 ph1 tail1 en1 vref nbias ncas vdd 0 tia
 xtia2 ph2 tail2 en2 vref nbias ncas vdd 0 tia
 xtia3 ph3 tail3 en3 vref nbias ncas vdd 0 tia

@@ -1,4 +1,4 @@
-.subckt bias ibias vref nbias ncas vdd vss
+.subckt bias ibias vref nbias ncas pbuf vdd vss
 
 * INPUT AND PMOS RAIL
 xmi0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ input diode at 1 uA; the pin sits near 0.64 V, so the bench's 100 Mohm takes under 1 %
@@ -7,6 +7,9 @@ xmpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58
 xmpn nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 uA into the tail reference
 xmpc ncas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 0.65 uA into the cascode diode
 xmpv vref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 0.24 uA into the reference stack; L 4 for the low current
+
+* BUFFER
+xmb pbuf ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA into the output buffer's PMOS diode, sized as the input diode
 
 * TAIL REFERENCE
 * The bottom gate is tied to the cascode's drain (wide-swing), so the bottom device
