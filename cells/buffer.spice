@@ -8,37 +8,40 @@ xm7 cs pbuf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=16 ad=1.16 as=1.16 pd=8.58
 * Low-Vt devices, because a standard PMOS needs 1.1 to 1.2 V of VSG at these currents and
 * leaves the tail no headroom at 1.71 V with vC at 0.475 V. Each finger is an instance of its
 * own, because the kit draws one mismatch value an instance whatever its m. Eight 32 um2
-* fingers a side hold the offset near 1 mV sigma, and L 2 keeps the pair fast, so that the
-* charge its gates return to vC in a sampling kick comes back within the sample.
-xm1a mir in cs vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ vC side, weak inversion at 1 uA a finger
-xm1b mir in cs vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm1c mir in cs vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm1d mir in cs vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm1e mir in cs vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm1f mir in cs vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm1g mir in cs vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm1h mir in cs vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm2a drv drv cs vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ feedback side, matched to M1
-xm2b drv drv cs vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm2c drv drv cs vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm2d drv drv cs vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm2e drv drv cs vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm2f drv drv cs vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm2g drv drv cs vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm2h drv drv cs vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* fingers a side hold the offset near 1.2 mV sigma, and L 2 keeps the pair fast, so that the
+* charge its gates return to vC in a sampling kick comes back within the sample. The pair
+* sits in its own well on cs: with the well on vdd its gate-to-body capacitance put 350 fF
+* on vC and cost 14 % of the bandwidth.
+xm1a mir in cs cs sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ vC side, weak inversion at 1 uA a finger
+xm1b mir in cs cs sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm1c mir in cs cs sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm1d mir in cs cs sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm1e mir in cs cs sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm1f mir in cs cs sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm1g mir in cs cs sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm1h mir in cs cs sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2a drv drv cs cs sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ feedback side, matched to M1
+xm2b drv drv cs cs sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2c drv drv cs cs sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2d drv drv cs cs sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2e drv drv cs cs sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2f drv drv cs cs sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2g drv drv cs cs sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2h drv drv cs cs sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * LOAD
-* Weak-inversion NMOS hold the mirror node near 0.55 V, close to the output, so the pair's
-* drains see nearly equal voltages. M4 is 4.7 % wider than M3 to cancel what is left of the
-* pair's channel-length modulation at mid-ladder (4 mV at equal widths).
-xm3a mir mir vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ mirror diode, four 64 um2 fingers
-xm3b mir mir vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm3c mir mir vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm3d mir mir vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm4a drv mir vss vss sky130_fd_pr__nfet_01v8 w=16.75 l=4 ad=4.86 as=4.86 pd=34.08 ps=34.08  $ mirror output
-xm4b drv mir vss vss sky130_fd_pr__nfet_01v8 w=16.75 l=4 ad=4.86 as=4.86 pd=34.08 ps=34.08
-xm4c drv mir vss vss sky130_fd_pr__nfet_01v8 w=16.75 l=4 ad=4.86 as=4.86 pd=34.08 ps=34.08
-xm4d drv mir vss vss sky130_fd_pr__nfet_01v8 w=16.75 l=4 ad=4.86 as=4.86 pd=34.08 ps=34.08
+* Low-Vt NMOS in weak inversion hold the mirror node at 0.42 to 0.49 V, below cs even with vC
+* at 0.25 V at ff_hot, and close to the output, so the pair's drains see nearly equal voltages.
+* M4 is 2.5 % wider than M3 to cancel what is left of the pair's channel-length modulation at
+* mid-ladder (1.5 mV at equal widths).
+xm3a mir mir vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ mirror diode, four 64 um2 fingers
+xm3b mir mir vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm3c mir mir vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm3d mir mir vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm4a drv mir vss vss sky130_fd_pr__nfet_01v8_lvt w=16.4 l=4 ad=4.756 as=4.756 pd=33.38 ps=33.38  $ mirror output
+xm4b drv mir vss vss sky130_fd_pr__nfet_01v8_lvt w=16.4 l=4 ad=4.756 as=4.756 pd=33.38 ps=33.38
+xm4c drv mir vss vss sky130_fd_pr__nfet_01v8_lvt w=16.4 l=4 ad=4.756 as=4.756 pd=33.38 ps=33.38
+xm4d drv mir vss vss sky130_fd_pr__nfet_01v8_lvt w=16.4 l=4 ad=4.756 as=4.756 pd=33.38 ps=33.38
 
 * COMPENSATION
 xm5a vdd drv vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ gate capacitor, about 0.85 pF, holds the loop's pole on drv while the line is off
@@ -47,11 +50,13 @@ xm5b vdd drv vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps
 * OUTPUT SWITCH
 * drv carries the feedback and is always driven, so the loop stays closed while the line
 * belongs to another channel. The line stays below 0.9 V even when the sampling capacitor
-* comes back from vdd, so an NMOS pass is enough.
+* comes back from vdd, so an NMOS pass is enough. Its resistance is chosen, not least: a few
+* kohm keep the kick of the sampling capacitor from turning the pair's feedback side off at
+* once, which would lift cs and put charge on vC, while the line still settles inside 2 us.
 xm8 oeb oe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.172 as=0.172 pd=1.66 ps=1.66  $ the pin drives one least-size inverter
 xm9 oeb oe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.172 as=0.172 pd=1.66 ps=1.66
 xm10 pass oeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.172 as=0.172 pd=1.66 ps=1.66
 xm11 pass oeb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.172 as=0.172 pd=1.66 ps=1.66
-xm12 drv pass out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 1 kohm on at 0.4 V, well under the line's 10 pF at the 2 us sample
+xm12 drv pass out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.65 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ about 5 kohm at 0.4 V, 75 ns with the line and the sampling capacitor
 
 .ends buffer
