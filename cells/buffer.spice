@@ -9,25 +9,28 @@ xm7 cs pbuf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=16 ad=1.16 as=1.16 pd=8.58
 * leaves the tail no headroom at 1.71 V with vC at 0.475 V. Each finger is an instance of its
 * own, because the kit draws one mismatch value an instance whatever its m. Eight 32 um2
 * fingers a side hold the offset near 1.2 mV sigma, and L 2 keeps the pair fast, so that the
-* charge its gates return to vC in a sampling kick comes back within the sample. The pair
-* sits in its own well on cs: with the well on vdd its gate-to-body capacitance put 350 fF
-* on vC and cost 14 % of the bandwidth.
-xm1a mir in cs cs sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ vC side, weak inversion at 1 uA a finger
-xm1b mir in cs cs sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm1c mir in cs cs sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm1d mir in cs cs sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm1e mir in cs cs sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm1f mir in cs cs sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm1g mir in cs cs sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm1h mir in cs cs sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm2a drv drv cs cs sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ feedback side, matched to M1
-xm2b drv drv cs cs sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm2c drv drv cs cs sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm2d drv drv cs cs sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm2e drv drv cs cs sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm2f drv drv cs cs sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm2g drv drv cs cs sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm2h drv drv cs cs sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* charge its gates return to vC in a sampling kick comes back within the sample.
+*
+* The pair sits in its own well, held by a follower of vC of its own (M13) at the level of cs.
+* With the well on vdd the gate-to-body capacitance put 350 fF on vC and cost 14 % of the
+* bandwidth. With the well on cs it followed vC, but every sampling kick that turns the
+* feedback side off lifts cs, and the whole gate then coupled the kick onto vC.
+xm1a mir in cs well sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ vC side, weak inversion at 1 uA a finger
+xm1b mir in cs well sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm1c mir in cs well sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm1d mir in cs well sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm1e mir in cs well sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm1f mir in cs well sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm1g mir in cs well sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm1h mir in cs well sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2a drv drv cs well sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ feedback side, matched to M1
+xm2b drv drv cs well sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2c drv drv cs well sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2d drv drv cs well sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2e drv drv cs well sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2f drv drv cs well sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2g drv drv cs well sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2h drv drv cs well sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * LOAD
 * Low-Vt NMOS in weak inversion hold the mirror node at 0.42 to 0.49 V, below cs even with vC
@@ -47,16 +50,18 @@ xm4d drv mir vss vss sky130_fd_pr__nfet_01v8_lvt w=16.4 l=4 ad=4.756 as=4.756 pd
 xm5a vdd drv vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ gate capacitor, about 0.85 pF, holds the loop's pole on drv while the line is off
 xm5b vdd drv vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
+* WELL FOLLOWER
+xm14 well pbuf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 uA, as the diode
+xm13 vss in well well sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ one pair finger at the same current, so the well sits within tens of mV of cs
+
 * OUTPUT SWITCH
 * drv carries the feedback and is always driven, so the loop stays closed while the line
 * belongs to another channel. The line stays below 0.9 V even when the sampling capacitor
-* comes back from vdd, so an NMOS pass is enough. Its resistance is chosen, not least: a few
-* kohm keep the kick of the sampling capacitor from turning the pair's feedback side off at
-* once, which would lift cs and put charge on vC, while the line still settles inside 2 us.
+* comes back from vdd, so an NMOS pass is enough.
 xm8 oeb oe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.172 as=0.172 pd=1.66 ps=1.66  $ the pin drives one least-size inverter
 xm9 oeb oe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.172 as=0.172 pd=1.66 ps=1.66
 xm10 pass oeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.172 as=0.172 pd=1.66 ps=1.66
 xm11 pass oeb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.172 as=0.172 pd=1.66 ps=1.66
-xm12 drv pass out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.65 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ about 5 kohm at 0.4 V, 75 ns with the line and the sampling capacitor
+xm12 drv pass out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ about 2 kohm at 0.4 V, under the loop's own output resistance
 
 .ends buffer
