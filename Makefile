@@ -5,7 +5,7 @@ CONFIG   := signoff/icentra.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEED     ?= 7
 CORNER   ?= tt
-BLOCKS   := bias tia core trim_dac
+BLOCKS   := bias tia core trim_dac buffer
 GDS      := $(BLOCKS:%=build/layout/%.gds)
 TOP_GDS  := build/layout/centroid.gds
 TOP_LEF  := build/layout/centroid.lef

@@ -7,7 +7,7 @@ from mos import (GAP, LI, LICON, MCON, MET1, MET2, MET2_LABEL, NPC, NSDM, NWELL,
                  write)
 
 # DEVICE SIZES (um)
-W_INPUT = 2.0       # xmi0 and xmp0
+W_INPUT = 2.0       # xmi0, xmp0 and xmb
 L_INPUT = 2.0
 W_TAIL = 2.0        # xmn0 and xmn1
 L_TAIL = 2.0
@@ -32,6 +32,7 @@ STRAP_LOW = -STRAP_HIGH
 VSS_Y = EDGE + 1.755
 NN_Y = W_TAIL / 2 + 0.55        # stub only, nn stays on the island
 NV_Y = VSS_Y + 1.0
+PBUF_Y = NV_Y       # right of the vref stack, where the nv track ends
 IBIAS_Y, VREF_Y, NCAS_Y, NBIAS_Y, PBIAS_Y = (NV_Y + 0.7 * (k + 1) for k in range(5))
 PMOS_EDGE = W_RAIL / 2
 PMOS_STRAP = PBIAS_Y + 0.9
@@ -104,11 +105,15 @@ input_x0 = x + GAP
 x, inputs = mos(top, input_x0, W_INPUT, L_INPUT, [VSS_Y, VSS_Y, IBIAS_Y], [None, STRAP_HIGH])
 feed_x0 = x + GAP
 x, feed = mos(top, feed_x0, W_INPUT, L_INPUT, [PBIAS_Y, VSS_Y, VSS_Y], [STRAP_HIGH, None])
-strap(top, gate_span(input_x0, L_INPUT, 1)[0], gate_span(feed_x0, L_INPUT, 0)[1], STRAP_HIGH)
+
+# xmb feeds the output buffer, on the same ibias strap
+buffer_x0 = x + GAP
+x, buffer = mos(top, buffer_x0, W_INPUT, L_INPUT, [PBUF_Y, VSS_Y, VSS_Y], [STRAP_HIGH, None])
+strap(top, gate_span(input_x0, L_INPUT, 1)[0], gate_span(buffer_x0, L_INPUT, 0)[1], STRAP_HIGH)
 poly_contact(top, inputs[2], STRAP_HIGH)
 nmos_x1 = x
 
-vss_columns = [stack[2], stack[6], *source[:2], diode[1], *inputs[:2], *feed[1:]]
+vss_columns = [stack[2], stack[6], *source[:2], diode[1], *inputs[:2], *feed[1:], *buffer[1:]]
 box(top, NSDM, ROW_X0 - 0.125, -EDGE - 0.125, nmos_x1 + 0.125, EDGE + 0.125)
 
 # PMOS ROW
@@ -150,11 +155,13 @@ for y, xs in ((VREF_Y, [stack[4], reference[2]]), (NCAS_Y, [diode[0], cascode_fe
     box(top, MET2, 0, y - TRACK / 2, max(xs) + 0.3, y + TRACK / 2)
 box(top, MET2, inputs[2] - 0.3, IBIAS_Y - TRACK / 2, width, IBIAS_Y + TRACK / 2)
 track(top, [feed[0], *rail[3:]], PBIAS_Y)
+box(top, MET2, buffer[0] - 0.3, PBUF_Y - TRACK / 2, width, PBUF_Y + TRACK / 2)
 
 # PORTS
 for name, y in (("vref", VREF_Y), ("ncas", NCAS_Y), ("nbias", NBIAS_Y), ("vdd", VDD_Y),
                 ("vss", VSS_Y)):
     label(top, name, 0.5, y, MET2_LABEL)
 label(top, "ibias", width - 0.5, IBIAS_Y, MET2_LABEL)
+label(top, "pbuf", width - 0.5, PBUF_Y, MET2_LABEL)
 
 write(lib, sys.argv[1])

@@ -22,12 +22,21 @@ NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
 RPM = (86, 20)
+LVTN = (125, 44)
+MET4 = (71, 20)
+MET4_PIN = (71, 16)
+VIA3 = (70, 44)
 
 # RULES IN USE (um)
 GRID = 0.005
 STRIP = 0.41        # source/drain strip, one licon column with 0.12 to the gates
 GAP = 0.8           # between diffusion islands
 TRACK = 0.3         # metal2 track width
+
+# The low-Vt implant covers a whole island and encloses its gates by 0.18 (lvtn.4b). Magic's
+# rules keep it 0.36 from a standard gate (lvtn.3a) and 0.415 from standard diffusion
+# (lvtn.3b), which an island at GAP beside it still meets.
+LVT_ENCLOSURE = 0.18
 
 
 def snap(value):
@@ -58,6 +67,13 @@ def via2(cell, x, y):
     square(cell, VIA2, x, y, 0.2)
     box(cell, MET2, x - 0.14, y - 0.185, x + 0.14, y + 0.185)
     box(cell, MET3, x - 0.165, y - 0.4, x + 0.165, y + 0.4)
+
+
+def via3(cell, x, y):
+    """Metal3 to metal4, on the same metal3 pad as via2."""
+    square(cell, VIA3, x, y, 0.2)
+    box(cell, MET3, x - 0.165, y - 0.4, x + 0.165, y + 0.4)
+    square(cell, MET4, x, y, 0.4)
 
 
 def poly_contact(cell, x, y):
@@ -95,17 +111,22 @@ def tie_strip(cell, x0, x1, y, implant, contacts=None):
         square(cell, MCON, x, y, 0.17)
 
 
-def mos(cell, x0, w, l, strips, gates, y=0.0):
+def mos(cell, x0, w, l, strips, gates, y=0.0, lvt=False):
     """Diffusion island centred on y, fingers of width w and length l.
 
     strips gives the track each source/drain column runs to, gates the strap each finger
     runs to. A gate of None is a dummy tied to both neighbouring strips, whose columns
-    must then run away from the island's centre towards higher y.
+    must then run away from the island's centre towards higher y. lvt puts the low-Vt
+    implant over the island.
     """
     y0 = snap(y - w / 2)
     y1 = y0 + w
     pitch = STRIP + l
-    box(cell, DIFF, x0, y0, x0 + len(strips) * STRIP + len(gates) * l, y1)
+    x1 = x0 + len(strips) * STRIP + len(gates) * l
+    box(cell, DIFF, x0, y0, x1, y1)
+    if lvt:
+        box(cell, LVTN, x0 - LVT_ENCLOSURE, y0 - LVT_ENCLOSURE, x1 + LVT_ENCLOSURE,
+            y1 + LVT_ENCLOSURE)
 
     licons = int((w - 0.41) / 0.34) + 1
     licon_start = snap((y0 + y1) / 2 - (licons - 1) * 0.17)

@@ -12,7 +12,7 @@ from collections import defaultdict
 from pathlib import Path
 
 TOP = Path("cells/centroid.spice")
-BLOCKS = ("bias", "tia", "core", "trim_dac")
+BLOCKS = ("bias", "tia", "core", "trim_dac", "buffer")
 OUTPUT_PORTS = ("vc",)          # ports whose top-level wiring the decks load too
 FLOOR_F = 0.05e-15              # loads under this are left out
 
