@@ -2,7 +2,7 @@
 
 * BIAS
 xm0 pbuf pbuf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode for the bias block's 1 uA branch, sized as its PMOS diode
-xm7 cs pbuf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 uA tail; the sampling kick of 7.2 pC must be taken back well inside the 2 us sample
+xm7 cs pbuf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=32 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 32 uA tail, so the 7.2 pC that a sampling capacitor brings back from vdd is taken out within a 1 us sample
 
 * INPUT PAIR
 * Low-Vt devices, because a standard PMOS needs 1.1 to 1.2 V of VSG at these currents and
