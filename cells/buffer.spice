@@ -15,7 +15,7 @@ xm7 cs pbuf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=32 ad=1.16 as=1.16 pd=8.58
 * With the well on vdd the gate-to-body capacitance put 350 fF on vC and cost 14 % of the
 * bandwidth. With the well on cs it followed vC, but every sampling kick that turns the
 * feedback side off lifts cs, and the whole gate then coupled the kick onto vC.
-xm1a mir in cs well sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ vC side, weak inversion at 1 uA a finger
+xm1a mir in cs well sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ vC side, near weak inversion at 2 uA a finger
 xm1b mir in cs well sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm1c mir in cs well sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm1d mir in cs well sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -52,7 +52,7 @@ xm5b vdd drv vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps
 
 * WELL FOLLOWER
 xm14 well pbuf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 uA, as the diode
-xm13 vss in well well sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ one pair finger at the same current, so the well sits within tens of mV of cs
+xm13 vss in well well sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ one pair finger at half its current, so the well sits about 20 mV under cs
 
 * OUTPUT SWITCH
 * drv carries the feedback and is always driven, so the loop stays closed while the line
