@@ -250,3 +250,75 @@ three from the reading.
        ``benches/centroid_wires.spice``, which only the models configuration's decks include,
        written by ``make wires`` from the extraction of the drawn channel less each block's own.
      - ``lvs`` and ``channel_function`` of ``signoff/channel.toml``
+
+Review of the window mode and the readout plan
+----------------------------------------------
+
+The channel with its window mode was read for what a sensor needs around it: an ADC on its
+output, a router for its supplies, and the far-spot weakness that the window mode leaves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 10 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - vC can't be sampled by a microcontroller's ADC
+     - A SAR ADC samples vC with 5 pF left at 0 V by its last conversion. vC holds about 2.1 pF
+       behind 23.5 Mohm (``vc_load``, one 1 nA spot, ff_hot), so charge sharing pulls it down by
+       about 0.3 V, some 20 px, and the loop takes tens of microseconds to return.
+     - blocks the product's use
+     - A buffer per channel (``cells/buffer.spice``) drives ``out``. A low-Vt PMOS pair in its
+       own well follows vC on a 32 uA tail, and an NMOS pass device under ``oe`` gives the line
+       to one channel at a time, so several channels share one ADC pin. Its bias is one more
+       branch of the bias block.
+     - rows ``readout_sample`` (ten conversions at 100 kS/s, 2 us samples, 5 pF precharged
+       alternately to 0 V and vdd, spots on pixels 3 and 12) and ``readout_switch``; row
+       ``buffer_settle`` of ``signoff/buffer.toml``
+   * - The LEF's supplies can't be reached by a router
+     - vdd and vss were 0.3 um met2 stubs at one corner of a 733 um macro, with no USE, and no
+       pin had a DIRECTION.
+     - blocks integration
+     - vdd and vss are straps along the macro on met4, tied to the blocks' rails, with USE POWER
+       and USE GROUND. Every other pin has its DIRECTION and USE, set through Magic's port class
+       and use in ``layout/lef.tcl`` (``out`` a tri-state output).
+     - signoff's LEF check and the LVS of ``signoff/channel.toml``; the README's pin table
+   * - Enabling a buffer puts its input pair's charge back onto vC
+     - ``readout_switch`` from the channel on pixel 3 to the one on pixel 14. With the output
+       stage off the follower's loop would be open, its feedback side would sit at the other
+       channel's level, and on enable 12 to 21 fC would return to vC.
+     - blocks ``readout_switch``
+     - The loop is closed on an internal node, drv, that the pair's output always drives. The
+       pass device sits between drv and the line, so a disabled buffer keeps following its own
+       vC. The pair's well is held by a follower of vC of its own rather than by cs, so the
+       step of cs when a sampling kick turns the feedback side off does not couple onto vC.
+     - row ``readout_switch`` (both ways, 10 nA and 1 nA spots, the line against the newly
+       enabled channel's undisturbed reading and each vC against its value before the switch)
+   * - Weaker diffusers count their own mismatch divided by the strength
+     - Diffuser strength 0.5 to 0.75 on the 20 samples: at 0.5 the diffuser term alone gives
+       0.53 px at three sigma before any buffer, and holding today's offset would put about
+       2.5 pF more on vC.
+     - blows the offset budget
+     - No change. The diffusers keep their strength, and the window mode is the lever for far
+       spots. A future change of slope must budget the diffusers' mismatch divided by the
+       strength and count their gate area on vC.
+     - no row, because nothing changed; ``untrimmed_offset`` and ``bandwidth_stretch`` hold the
+       present design
+   * - The DAC's step grows as the pair's gm falls
+     - ``trimmed_offset`` after any change that lowers the pairs' summed gm: at strength 0.5 one
+       code grows from 0.05 px to about 0.09 px.
+     - costs margin on ``trimmed_offset``
+     - No change of the pair's slope was made. A future one rescales the DAC unit through its
+       own diode and keeps the unit's area.
+     - ``trimmed_offset`` and ``dac_step_linearity`` as they stand
+   * - A diffuser strength chosen on cases the rows don't test
+     - The trade table quoted the pair's own curves at pixels 2 and 15, while transistors read
+       up to 0.89 px for spots 13 to 15 px apart.
+     - could fail a row
+     - No strength was chosen in this change. The datasheet states the window-off mode's limit
+       from transistor runs at ss_cold, the worst corner of ``two_spot_error``, at every
+       separation from 1 to 15 px and ratios 1/9 to 9, beside the model's curve.
+     - ``doc/records`` (``make records``) and the datasheet's two-spot section

@@ -15,13 +15,16 @@ bootstraps the gate-to-source capacitance, but with the well on vdd the gate-to-
 
 ## Fix
 
-The pair sits in its own well tied to cs, which leaves 15 fF at tt and 51 fF at ff_hot, and the
-schematic bandwidth at ff_hot is 68.4 kHz. The cost is in the sampling kick: with the well on
-cs a feedback device that turns off lifts cs, and the whole gate then couples onto vC (22 mV
-peaks in a scratch deck, 1.05 mV left at the end of a 2 us sample with a 1 kohm pass device). A
-pass device of about 5 kohm (0.42/0.65) slows the kick into drv enough that the worst
-end-of-sample error fell to 0.32 mV at tt, 0.35 mV at ss_cold and 0.55 mV at ff_hot in the same
-deck (vC held by 2.35 Mohm and 2.1 pF, as under a 10 nA spot), and the line still settles within
-the sample. A larger pass device lets the kick through, a smaller one leaves the line short at
-ss_cold (1.5 mV at 0.42/0.8), so the margin to 0.75 mV is thin and the readout_sample row is
-the judge.
+We first tied the pair's well to cs, which left 15 fF at tt and 51 fF at ff_hot and brought the
+schematic bandwidth at ff_hot back to 68.4 kHz. That cost the sampling kick: when the capacitor
+comes back from vdd the feedback side turns off, cs rises, and with the well on cs the whole
+gate coupled that step onto vC (22 mV peaks in a scratch deck with vC held by 2.35 Mohm and
+2.1 pF, as under a 10 nA spot, and 1.05 mV left at the end of a 2 us sample). A pass device of
+about 5 kohm (0.42/0.65) slowed the kick enough for the sample, but then the buffer alone took
+2.07 us at tt and 2.36 us at ss_cold to settle (buffer_settle, limit 2 us), and readout_sample
+missed at ss_cold (0.070 px).
+
+The well now has a follower of its own (M13, one pair finger from vC to the well, with a 1 uA
+source), so it follows vC but not the kicks on cs. The input capacitance is 14 fF at ff_hot, the
+pass device is back to least size, and the drawn channel's bandwidth at ff_hot is 53.5 kHz
+against 54.1 kHz before the buffer (signoff sim bandwidth on the extractions).
