@@ -148,7 +148,7 @@ cph16_b ph16_b 0 200f
 cw_nbias_b xdut_b.nbias 0 12.07f
 cw_ncas_b xdut_b.ncas 0 4.52f
 cw_ndiode_b xdut_b.ndiode 0 15.52f
-cw_pbuf_b xdut_b.pbuf 0 2.77f
+cw_pbuf_b xdut_b.pbuf 0 3.36f
 cw_tail1_b xdut_b.tail1 0 0.84f
 cw_tail2_b xdut_b.tail2 0 0.57f
 cw_tail3_b xdut_b.tail3 0 0.57f

@@ -16,7 +16,8 @@ W_CAP = 10.0        # M5
 L_CAP = 10.0
 W_TAIL = 4.0        # M0, M14 and every M7 finger
 L_TAIL = 2.0
-TAIL_FINGERS = 16
+TAIL_FINGERS = 32
+TAIL_ROWS = 2
 W_LOGIC = 0.42      # M8 to M12
 L_LOGIC = 0.15
 
@@ -28,8 +29,9 @@ MIRROR_PLAN = ["diode", "mirror", "diode"]    # two M3, four M4, two M3 fingers
 
 # PLACEMENT, BOTTOM UP
 # Logic and M5 at the bottom, then the mirror between two substrate ties, the pair and M13 in
-# a well of their own (net well), and the tail, M0 and M14 in a vdd well above it. Every
-# diffusion keeps within 15 um of a tie (LU.3), so the 16 um rows have a tie on each side.
+# a well of their own (net well), and the tail's two rows with M0 and M14 in a vdd well above
+# it. Every diffusion keeps within 15 um of a tie (LU.3), so the 16 um rows have a tie on each
+# side.
 OUT_Y = 0.5
 DRV_LOW_Y = 1.2
 LOGIC_VSS_Y = 1.9
@@ -57,8 +59,10 @@ DRV_STRAP = PAIR_Y + W_PAIR / 2 + 1.0
 CS_Y = PAIR_Y + W_PAIR / 2 + 1.755
 PAIR_WELL = (CS_LOW_Y - 0.455, CS_Y + 0.455)
 TAIL_Y = PAIR_WELL[1] + 1.3 + 0.3 + W_TAIL / 2     # clear of the pair's well by 1.27 (nwell.2a)
-TAIL_STRAP = TAIL_Y + W_TAIL / 2 + 1.0
-VDD_TOP_Y = TAIL_Y + W_TAIL / 2 + 1.755
+TAIL_PITCH = W_TAIL + 1.0 + 0.6                    # gate ends 0.22 over the strap below (poly.2)
+TAIL_ROW_Y = [TAIL_Y + k * TAIL_PITCH for k in range(TAIL_ROWS)]
+TAIL_STRAP = [y + W_TAIL / 2 + 1.0 for y in TAIL_ROW_Y]
+VDD_TOP_Y = TAIL_ROW_Y[-1] + W_TAIL / 2 + 1.755
 PBUF_Y = VDD_TOP_Y + 0.7
 TOP = PBUF_Y + 0.6
 
@@ -212,19 +216,25 @@ box(top, MET2, min(drv_xs) - 0.3, DRV_Y - 0.15, drv_lane + 0.3, DRV_Y + 0.15)
 via2(top, drv_lane, DRV_Y)
 
 # TAIL, BIAS DIODE AND WELL SOURCE
-# M7's island is aligned with the pair's, so its cs columns fall between the pair's. M0 and
-# M14 share a vdd strip in the island to its left, whose last strip is M14's drain over M13.
-tail_strips = ([VDD_TOP_Y] + [CS_Y if k % 2 else VDD_TOP_Y for k in range(TAIL_FINGERS + 1)]
-               + [VDD_TOP_Y])
-tail_gates = [None] + [TAIL_STRAP] * TAIL_FINGERS + [None]
-tail_x1, tail = mos(top, PAIR_X, W_TAIL, L_TAIL, tail_strips, tail_gates, TAIL_Y)
+# M7's rows are stacked islands aligned with the pair's, so their cs columns fall between the
+# pair's. The upper row's cs columns run down through the lower row's cs strips to the cs
+# track, and the lower row's vdd columns up through the upper row's vdd strips to the tie.
+# M0 and M14 share a vdd strip in the island left of the lower row, whose last strip is
+# M14's drain over M13. Each row has its own gate strap, contacted on M0's pbuf column.
 diode_x0 = PAIR_X - GAP - island_width([0, 0, 0], L_TAIL)
 _, diode = mos(top, diode_x0, W_TAIL, L_TAIL, [PBUF_Y, VDD_TOP_Y, CS_LOW_Y],
-               [TAIL_STRAP] * 2, TAIL_Y)
-strap(top, diode[0] - 0.25, gate_x(PAIR_X, L_TAIL, TAIL_FINGERS) + L_TAIL, TAIL_STRAP)
-poly_contact(top, diode[0], TAIL_STRAP)
-box(top, PSDM, diode_x0 - 0.125, TAIL_Y - W_TAIL / 2 - 0.125, tail_x1 + 0.125,
-    TAIL_Y + W_TAIL / 2 + 0.125)
+               [TAIL_STRAP[0]] * 2, TAIL_Y)
+row_fingers = TAIL_FINGERS // TAIL_ROWS
+tail_strips = ([VDD_TOP_Y] + [CS_Y if k % 2 else VDD_TOP_Y for k in range(row_fingers + 1)]
+               + [VDD_TOP_Y])
+for k, (row_y, strap_y) in enumerate(zip(TAIL_ROW_Y, TAIL_STRAP)):
+    tail_gates = [None] + [strap_y] * row_fingers + [None]
+    tail_x1, tail = mos(top, PAIR_X, W_TAIL, L_TAIL, tail_strips, tail_gates, row_y)
+    strap(top, diode[0] - 0.25, gate_x(PAIR_X, L_TAIL, row_fingers) + L_TAIL, strap_y)
+    poly_contact(top, diode[0], strap_y)
+    implant_x0 = diode_x0 if k == 0 else PAIR_X
+    box(top, PSDM, implant_x0 - 0.125, row_y - W_TAIL / 2 - 0.125, tail_x1 + 0.125,
+        row_y + W_TAIL / 2 + 0.125)
 
 cs_xs = [x for x, y in zip(pair + tail, pair_strips + tail_strips) if y == CS_Y]
 track(top, cs_xs, CS_Y)
