@@ -127,7 +127,7 @@ crossings: $(GDS)
 # channel, whose model bench leaves the fitted model of each corner. The run is made only when
 # none is there; after a change of the design, start it again with signoff run (15 minutes).
 RUN_DIR           := build/signoff/icentra
-RECORDS           := $(addprefix doc/records/,two_spot_model.csv two_spot_transistors.csv bandwidth_model.csv trim_codes_model.csv trim_codes_transistors.csv window_model.csv)
+RECORDS           := $(addprefix doc/records/,two_spot_model.csv two_spot_transistors.csv two_spot_separations.csv bandwidth_model.csv trim_codes_model.csv trim_codes_transistors.csv window_model.csv)
 
 $(RUN_DIR)/spec/table.md: | $(GDS)
 	$(SIGNOFF) run $(CONFIG)

@@ -1,4 +1,4 @@
-* Centroid channel under uniform light with a static trim code
+* Centroid channel under uniform light with a static trim code, read at vc and at out
 * python3 -m icentra.trim_bench rewrites the three includes and the first .param line before
 * each run, because the deck runs in its own folder. spot = 1 darkens every pixel but 8 and 9.
 .include header.spice
@@ -104,6 +104,7 @@ set numdgt=12
 op
 let vdiode = v(ibias)
 print vc
+print out
 print vb_first
 print vb_last
 print vdiode

@@ -98,9 +98,10 @@ xdac ndiode vc trim0 trim1 trim2 trim3 trim4 0 trim_dac
 
 * WIRING
 * The top-level wire loads of benches/centroid_wires.spice, on this deck's own nets
-cw_nbias nbias 0 0.74f
-cw_ncas ncas 0 0.79f
-cw_ndiode ndiode 0 4.55f
+cw_nbias nbias 0 12.07f
+cw_ncas ncas 0 4.52f
+cw_ndiode ndiode 0 15.52f
+cw_pbuf pbuf 0 3.36f
 cw_tail1 tail1 0 0.84f
 cw_tail2 tail2 0 0.57f
 cw_tail3 tail3 0 0.57f
@@ -117,8 +118,8 @@ cw_tail13 tail13 0 0.57f
 cw_tail14 tail14 0 0.57f
 cw_tail15 tail15 0 0.57f
 cw_tail16 tail16 0 0.57f
-cw_vref vref 0 0.64f
-cw_vc vc 0 13.14f
+cw_vref vref 0 3.94f
+cw_vc vc 0 23.66f
 
 * LOAD
 cload vc 0 1p

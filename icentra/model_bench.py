@@ -12,8 +12,9 @@ import numpy as np
 from icentra.deck import DeckError, replace_lines
 from icentra.extract import position, weighted_mean
 from icentra.geometry import FIRST_PIXEL, LAST_PIXEL, PITCH_V, PIXELS, VB_FIRST_V, VB_LAST_V
-from icentra.model_fit import (FitError, SplitSweep, crossing_down, fit_dac_unit, fit_power_law, fit_split,
-                               fit_summer, fit_tia, model_card, DIODE_REF_A, POLE_REF_A, TAIL_REF_A)
+from icentra.model_fit import (FitError, SplitSweep, crossing_down, fit_buffer, fit_dac_unit, fit_power_law,
+                               fit_split, fit_summer, fit_tia, model_card, DIODE_REF_A, LINE_LOAD_F, POLE_REF_A,
+                               TAIL_REF_A)
 from icentra.post import NUMBER, RunLogError, parse_run_log
 
 MODEL_SOURCE = Path("model/icentra.va")
@@ -36,6 +37,14 @@ SUMMER_VC_V = (0.22, 0.28, 0.34, 0.40, 0.46, 0.52)
 SUMMER_RANGE_A = (1e-9, 5e-6)        # below it leakage rules, above it no light reaches
 CAPACITANCE_FREQUENCY_HZ = 10e3
 DEFAULT_FIT_PIXEL = 8
+
+# Buffer runs, in over the ladder's span
+BUFFER_SWEEP_V = (VB_FIRST_V, VB_LAST_V, PITCH_V)
+BUFFER_LOAD_A = (-1e-6, 1e-6, 0.5e-6)
+BUFFER_RISE_S = 1e-6
+BUFFER_FALL_S = 5.5e-6
+BUFFER_END_S = 10e-6
+BUFFER_GRID_S = 2e-9
 
 # Model's own two-spot figure: separations up to 8 px, the brighter spot at 90 nA
 MODEL_SEPARATIONS = range(1, 9)
@@ -201,8 +210,9 @@ def dac_deck(header: Path, netlist: Path) -> str:
 
 def tia_deck(header: Path, netlist: Path, tail_v: list[float]) -> str:
     lines = _preamble("Icentra model fit, one TIA with its bias", header, netlist)
+    # The bias's buffer branch is loaded as the buffer's diode would load it, so pbuf does not float.
     lines += ["vdd vdd 0 {vdd}", "ibias 0 ibias 1u", "rbias ibias 0 100meg",
-              "xbias ibias vref nbias ncas vdd 0 bias",
+              "xbias ibias vref nbias ncas pbuf vdd 0 bias", "rpbuf pbuf vdd 700k",
               "xtia ph tail en vref nbias ncas vdd 0 tia", "ren en vdd 1k",
               f"iph ph 0 dc {TIA_CURRENTS_A[0]:g} ac 1", "cph ph 0 200f",
               f"vtail tail 0 {tail_v[0]:.5f}", "",
@@ -221,6 +231,9 @@ def capacitance_deck(header: Path, netlist: Path, ndiode_v: float) -> str:
     lines = _preamble("Icentra model fit, capacitance at vc with one pair lit", header, netlist)
     lines += _core_fixture(f"vnd ndiode 0 dc {ndiode_v:.5f}", vc=tap, vc_ac=1)
     lines += _dac_fixture(16)
+    lines += ["* BUFFER ON VC", "vdd vdd 0 {vdd}", "ibias 0 ibias 1u", "rbias ibias 0 100meg",
+              "xbias ibias vref nbias ncas pbuf vdd 0 bias", "xbuf vc out oe pbuf vdd 0 buffer", "voe oe 0 {vdd}",
+              f"cline out 0 {LINE_LOAD_F:g}", ""]
     lines += [".control", "set num_threads=1",
               f"alter it{DEFAULT_FIT_PIXEL} dc={TAIL_REF_A:g}",
               f"ac lin 1 {CAPACITANCE_FREQUENCY_HZ:g} {CAPACITANCE_FREQUENCY_HZ:g}",
@@ -239,6 +252,47 @@ def diode_pole_deck(header: Path, netlist: Path, ndiode_v: float) -> str:
         lines += [f"alter ind dc={current:g}", "ac dec 20 100 100meg", f"wrdata diode_ac_{n}.txt mag(i(vvc))"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def _buffer_deck(prelude: list[str], prefix: str, drive: str) -> str:
+    """The follower from in to out under oe, with the line's load and a current into out, and
+    drive the node ahead of the pass switch."""
+    low, high = VB_FIRST_V, VB_LAST_V
+    edge = 1e-9
+    steps = (f"pwl(0 {low} {BUFFER_RISE_S:g} {low} {BUFFER_RISE_S + edge:g} {high} {BUFFER_FALL_S:g} {high} "
+             f"{BUFFER_FALL_S + edge:g} {low} {BUFFER_END_S:g} {low})")
+    lines = prelude + [f"vin in 0 dc {TAP_MID_V:.4f} ac 1 {steps}", "voe oe 0 {vdd}",
+                       f"cline out 0 {LINE_LOAD_F:g}", "iload 0 out dc 0", ""]
+    start, stop, step = BUFFER_SWEEP_V
+    load_start, load_stop, load_step = BUFFER_LOAD_A
+    lines += [".control", "set num_threads=1",
+              f"dc vin {start:.4f} {stop:.4f} {step:.4f}", f"wrdata {prefix}_dc.txt v(out) v(in)",
+              f"alter vin dc={TAP_MID_V:.4f}",
+              f"dc iload {load_start:g} {load_stop:g} {load_step:g}", f"wrdata {prefix}_load.txt v(out) v({drive})",
+              "ac dec 20 1k 1g", f"wrdata {prefix}_ac.txt mag(v(out))",
+              f"tran {BUFFER_GRID_S:g} {BUFFER_END_S:g}", f"wrdata {prefix}_step.txt v(out)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def buffer_deck(header: Path, netlist: Path) -> str:
+    lines = _preamble("Icentra model fit, output buffer with its bias branch", header, netlist)
+    lines += ["vdd vdd 0 {vdd}", "ibias 0 ibias 1u", "rbias ibias 0 100meg",
+              "xbias ibias vref nbias ncas pbuf vdd 0 bias", "xbuf in out oe pbuf vdd 0 buffer"]
+    return _buffer_deck(lines, "buffer", "xbuf.drv")
+
+
+def model_buffer_deck(vdd: float, cell: Path, osdi: Path) -> str:
+    """The same runs on the model, its vc held by the source that drives the buffer's input."""
+    phs = " ".join(f"ph{k}" for k in range(1, PIXELS + 1))
+    ens = " ".join(f"en{k}" for k in range(1, PIXELS + 1))
+    # The transistors' header sets reltol=1e-5, and the default left the DC sweep 9 uV off.
+    lines = ["Icentra model, output buffer", f".param vdd={vdd}", f'.include "{cell.resolve()}"',
+             ".option reltol=1e-5", "vdd vdd 0 {vdd}", f"vfirst vb_first 0 {VB_FIRST_V}", f"vlast vb_last 0 {VB_LAST_V}",
+             "ibias 0 ibias 1u"]
+    lines += [f"rtrim{bit} trim{bit} 0 1k" for bit in range(4)] + ["rtrim4 trim4 vdd 1k"]
+    lines += [f"ren{k} en{k} vdd 1k" for k in range(1, PIXELS + 1)]
+    lines += [f"xdut {phs} vb_first vb_last in out oe trim0 trim1 trim2 trim3 trim4 {ens} ibias vdd 0 centroid"]
+    return _load_model(_buffer_deck(lines, "model_buffer", "n.xdut.nchannel#drv"), osdi)
 
 
 # TWO-SPOT DECKS
@@ -263,7 +317,7 @@ def transistor_two_spot_deck(template: str, root: Path, header: Path, netlist: P
 def model_cell(card: str) -> str:
     phs = " ".join(f"ph{k}" for k in range(1, PIXELS + 1))
     ens = " ".join(f"en{k}" for k in range(1, PIXELS + 1))
-    ports = f"{phs} vb_first vb_last vc trim0 trim1 trim2 trim3 trim4 {ens} ibias vdd vss"
+    ports = f"{phs} vb_first vb_last vc out oe trim0 trim1 trim2 trim3 trim4 {ens} ibias vdd vss"
     return (f".subckt centroid {ports}\nnchannel {ports} {MODEL_NAME}\n.ends centroid\n\n{card}")
 
 
@@ -315,8 +369,8 @@ def model_points_deck(title: str, vdd: float, cell: Path, osdi: Path,
         lines += [f"ren{k} en{k} high 1k", f"rshut{k} en{k} 0 1g"]
     phs = " ".join(f"ph{k}" for k in range(1, PIXELS + 1))
     ens = " ".join(f"en{k}" for k in range(1, PIXELS + 1))
-    lines += [f"xdut {phs} vb_first vb_last vc trim0 trim1 trim2 trim3 trim4 {ens} ibias vdd 0 centroid",
-              "cload vc 0 1p"]
+    lines += [f"xdut {phs} vb_first vb_last vc out oe trim0 trim1 trim2 trim3 trim4 {ens} ibias vdd 0 centroid",
+              "roe oe high 1k", f"cout out 0 {LINE_LOAD_F:g}", "cload vc 0 1p"]
     lines += [f"iph{k} ph{k} 0 dc 0" for k in range(1, PIXELS + 1)]
     lines += [".control", "set num_threads=1"]
     for n, (lit, shut) in enumerate(points):
@@ -402,6 +456,30 @@ def dac_unit_fit(folder: Path):
     return fit_dac_unit(i3[keep], unit[keep])
 
 
+def buffer_figures(folder: Path, prefix: str) -> dict:
+    start, stop, step = BUFFER_SWEEP_V
+    transfer = read_table(folder / f"{prefix}_dc.txt", 2, _sweep_points(start, stop, step))
+    load = read_table(folder / f"{prefix}_load.txt", 2, _sweep_points(*BUFFER_LOAD_A))
+    response = read_table(folder / f"{prefix}_ac.txt", 1)
+    wave = read_table(folder / f"{prefix}_step.txt", 1)
+    grid = np.arange(0.0, BUFFER_END_S, BUFFER_GRID_S)
+    if wave[0, 0] > 0 or wave[-1, 0] < BUFFER_END_S * (1 - 1e-6):
+        raise BenchError(f"{folder / prefix}_step.txt does not span 0 to {BUFFER_END_S * 1e6:g} us")
+    rate = np.diff(np.interp(grid, wave[:, 0], wave[:, 1])) / BUFFER_GRID_S
+    middle = grid[:-1] + BUFFER_GRID_S / 2
+    rising = (middle > BUFFER_RISE_S) & (middle < BUFFER_FALL_S)
+    falling = middle > BUFFER_FALL_S
+    return {"vin": transfer[:, 3], "vout": transfer[:, 1], "load_a": load[:, 0], "load_v": load[:, 1], "load_drive_v": load[:, 3],
+            "frequency": response[:, 0], "magnitude": response[:, 1],
+            "rise": float(rate[rising].max()), "fall": float(rate[falling].min())}
+
+
+def buffer_fit(folder: Path, prefix: str = "buffer"):
+    found = buffer_figures(folder, prefix)
+    return fit_buffer(found["vin"], found["vout"], TAP_MID_V, found["load_a"], found["load_v"], found["load_drive_v"],
+                      found["frequency"], found["magnitude"], VB_LAST_V - VB_FIRST_V, found["rise"], found["fall"])
+
+
 # FIGURES
 
 def errors_px(text: str, source: str) -> list[float]:
@@ -471,7 +549,7 @@ def run_bench(root: Path, folder: Path, header: Path, netlist: Path, vdd: float)
                         ("wires", root / WIRES_INCLUDE)):
         if not path.is_file():
             raise BenchError(f"{label} file {path} does not exist")
-    netlist_text = check_inputs(header, netlist, ("core", "tia", "bias", "trim_dac"))
+    netlist_text = check_inputs(header, netlist, ("core", "tia", "bias", "trim_dac", "buffer"))
     folder.mkdir(parents=True, exist_ok=True)
     extracted = bool(EXTRACTED_CORE.search(netlist_text))
     # Copies beside the fitted model, for the records that set transistors beside it
@@ -502,7 +580,10 @@ def run_bench(root: Path, folder: Path, header: Path, netlist: Path, vdd: float)
     diode_poles = [pole_of(folder / f"diode_ac_{n}.txt") for n in range(len(DIODE_POLE_CURRENTS_A))]
     diode_pole = fit_power_law(DIODE_POLE_CURRENTS_A, diode_poles, POLE_REF_A)
 
-    card = model_card(MODEL_NAME, split, tia, summer, dac, diode_pole, r_ladder, c_vc)
+    run_ngspice(folder, "buffer", buffer_deck(header, netlist))
+    buffer = buffer_fit(folder)
+
+    card = model_card(MODEL_NAME, split, tia, summer, dac, diode_pole, r_ladder, c_vc, buffer)
     cell = folder / "model_cell.spice"
     cell.write_text("* Generated by python3 -m icentra.model_bench from the block runs in this folder\n"
                     + model_cell(card))
@@ -517,6 +598,10 @@ def run_bench(root: Path, folder: Path, header: Path, netlist: Path, vdd: float)
     if len(transistor_errors) != len(model_errors):
         raise BenchError(f"{len(transistor_errors)} transistor steps against {len(model_errors)} model steps")
     gaps = [abs(m - t) for m, t in zip(model_errors, transistor_errors)]
+
+    # The model's follower through the same runs
+    run_ngspice(folder, "model_buffer", model_buffer_deck(vdd, cell, osdi))
+    model_buffer = buffer_fit(folder, "model_buffer")
 
     cases = two_spot_cases(MODEL_SEPARATIONS, MODEL_RATIOS)
     sweep_log = run_ngspice(folder, "model_sweep", model_sweep_deck(vdd, cell, osdi, cases))
@@ -544,6 +629,21 @@ def run_bench(root: Path, folder: Path, header: Path, netlist: Path, vdd: float)
         ("c_vc_ff", f"{c_vc * 1e15:.2f}"),
         ("split_residual", f"{split.worst_residual:.6f}"),
         ("summer_residual", f"{summer.worst_residual:.6f}"),
+        ("buffer_offset_mv", f"{1e3 * buffer.offset:.4f}"),
+        ("buffer_gain", f"{buffer.gain:.5f}"),
+        ("buffer_curve_per_v", f"{buffer.curve:.5f}"),
+        ("buffer_r_out_kohm", f"{buffer.r_out / 1e3:.4f}"),
+        ("buffer_r_pass_kohm", f"{buffer.r_pass / 1e3:.4f}"),
+        ("buffer_pole_mhz", f"{buffer.pole / 1e6:.4f}"),
+        ("buffer_slew_v_per_us", f"{buffer.slew / 1e6:.4f}"),
+        ("buffer_rise_v_per_us", f"{buffer.rise / 1e6:.4f}"),
+        ("buffer_fall_v_per_us", f"{buffer.fall / 1e6:.4f}"),
+        ("buffer_residual_mv", f"{1e3 * buffer.worst_residual:.4f}"),
+        ("model_buffer_offset_mv", f"{1e3 * model_buffer.offset:.4f}"),
+        ("model_buffer_r_out_kohm", f"{model_buffer.r_out / 1e3:.4f}"),
+        ("model_buffer_pole_mhz", f"{model_buffer.pole / 1e6:.4f}"),
+        ("model_buffer_rise_v_per_us", f"{model_buffer.rise / 1e6:.4f}"),
+        ("model_buffer_fall_v_per_us", f"{model_buffer.fall / 1e6:.4f}"),
         ("extracted_core", "1" if extracted else "0"),
     ]
     return figures

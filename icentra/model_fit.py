@@ -9,6 +9,14 @@ TAIL_REF_A = 40e-9
 DIODE_REF_A = 40e-9
 POLE_REF_A = 100e-9
 
+# Line load of the buffer's fits, not fitted
+LINE_LOAD_F = 10e-12
+
+# The follower's loop puts its pole close to that of buf_r_out and the line alone, so the
+# capacitance left for drv can come out a little below zero. Up to this share of the line the
+# model keeps a token capacitance on drv, beyond it the fit fails.
+LINE_SHARE_ABOVE_POLE = 0.05
+
 SPLIT_X_DEGREE = 5
 SPLIT_LT_DEGREE = 4
 DAC_SLICES_ON_DIODE = 16
@@ -267,10 +275,84 @@ def crossing_down(frequency, magnitude, level: float) -> float:
     return math.exp(f0 + (level - m0) * (f1 - f0) / (m1 - m0))
 
 
+# OUTPUT BUFFER
+
+@dataclass(frozen=True)
+class BufferFit:
+    offset: float          # out less in at tap_mid
+    gain: float            # d out / d in at tap_mid
+    curve: float           # second-order term of out less in, per V
+    r_out: float           # at out, pass switch on
+    r_pass: float          # pass switch on, from drv to out
+    pole: float            # -3 dB of out over in with the line's load
+    slew: float            # V/s into the line once the drive current is used up
+    rise: float            # largest rate of the rising and falling steps, V/s
+    fall: float
+    worst_residual: float  # largest miss of the second-order DC transfer, V
+
+    def values(self) -> dict[str, float]:
+        return {"buf_offset": self.offset, "buf_gain": self.gain, "buf_curve": self.curve, "buf_r_out": self.r_out,
+                "r_pass": self.r_pass, "buf_pole": self.pole, "buf_slew": self.slew}
+
+
+def drive_current(rate_a: float, step_v: float, r_drive: float) -> float:
+    """Drive current i whose tanh stage, i tanh(step / (i r_drive)), gives rate_a."""
+    linear_a = step_v / r_drive
+    if not 0 < rate_a < linear_a:
+        raise FitError(f"buffer: a step of {step_v * 1e3:.0f} mV moves the line as fast as {rate_a * 1e6:.3g} uA "
+                       f"would, and a linear follower gives at most {linear_a * 1e6:.3g} uA, so no slew limit "
+                       "is seen")
+    low, high = rate_a, 1e6 * rate_a
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if middle * math.tanh(step_v / (middle * r_drive)) < rate_a:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def fit_buffer(vin, vout, tap_mid: float, load_a, load_v, load_drive_v, frequency, magnitude, step_v: float,
+               rise: float, fall: float, c_line: float = LINE_LOAD_F) -> BufferFit:
+    """load_drive_v is drv under the same load currents, where the pass switch begins."""
+    vin, vout, load_a, load_v, load_drive_v = (np.asarray(value, dtype=float)
+                                               for value in (vin, vout, load_a, load_v, load_drive_v))
+    _finite("buffer", vin, vout, load_a, load_v, load_drive_v, [rise, fall])
+    if vin.size < 3 or vin.size != vout.size:
+        raise FitError(f"buffer: {vin.size} inputs and {vout.size} outputs, at least 3 of each")
+    if load_a.size < 2 or not load_a.size == load_v.size == load_drive_v.size:
+        raise FitError(f"buffer: {load_a.size} load currents, {load_v.size} outputs and {load_drive_v.size} "
+                       "drv levels, at least 2 of each")
+    # The mirror runs short of headroom at the bottom of the ladder at ff_hot, where a straight
+    # line through out less in missed by 0.75 mV.
+    transfer = np.polyfit(vin - tap_mid, vout - vin, 2)
+    residual = float(np.max(np.abs(np.polyval(transfer, vin - tap_mid) - (vout - vin))))
+    r_out = float(np.polyfit(load_a, load_v, 1)[0])
+    if not 0 < r_out < 1e6:
+        raise FitError(f"buffer: output resistance of {r_out:g} ohm")
+    r_pass = r_out - float(np.polyfit(load_a, load_drive_v, 1)[0])
+    if not 0 < r_pass < r_out:
+        raise FitError(f"buffer: a pass switch of {r_pass:g} ohm within an output resistance of {r_out:g} ohm")
+    magnitude = np.asarray(magnitude, dtype=float)
+    pole = crossing_down(frequency, magnitude, magnitude[0] / math.sqrt(2))
+    c_total = 1 / (2 * math.pi * r_out * pole)
+    if c_total < (1 - LINE_SHARE_ABOVE_POLE) * c_line:
+        raise FitError(f"buffer: a pole of {pole:.4g} Hz at {r_out:.4g} ohm needs {c_total * 1e12:.3g} pF, "
+                       f"less than the line's {c_line * 1e12:g} pF")
+    if rise <= 0 or fall >= 0:
+        raise FitError(f"buffer: the step rates {rise:g} and {fall:g} V/s do not follow the steps")
+    # Right after the step drv carries the line's current through the pass switch, which takes its
+    # drop from the step that the tanh stage sees.
+    line_a = c_total * (rise - fall) / 2
+    current = drive_current(line_a, step_v - line_a * r_pass, r_out - r_pass)
+    return BufferFit(float(transfer[2]), float(1 + transfer[1]), float(transfer[0]), r_out, r_pass, pole,
+                     current / c_total, rise, fall, residual)
+
+
 # MODEL CARD
 
 def model_card(name: str, split: SplitFit, tia: TiaFit, summer: SummerFit, dac: np.ndarray,
-               diode_pole: np.ndarray, r_ladder: float, c_vc: float) -> str:
+               diode_pole: np.ndarray, r_ladder: float, c_vc: float, buffer: BufferFit) -> str:
     values = {
         "v_ph": tia.v_ph, "m0": tia.m[0], "m1": tia.m[1], "m2": tia.m[2],
         "fp0": tia.fp[0], "fp1": tia.fp[1], "fp2": tia.fp[2],
@@ -290,6 +372,8 @@ def model_card(name: str, split: SplitFit, tia: TiaFit, summer: SummerFit, dac: 
     values.update({"i_offset": summer.i_offset, "vc_span": summer.vc_span,
                    "ls_min": summer.ls_min, "ls_max": summer.ls_max, "a0": dac[0], "a1": dac[1],
                    "fd0": diode_pole[0], "fd1": diode_pole[1], "c_vc": c_vc})
+    values.update(buffer.values())
+    values["c_line"] = LINE_LOAD_F
     lines = [f".model {name} icentra"]
     lines += [f"+ {key}={float(value):.10g}" for key, value in values.items()]
     return "\n".join(lines) + "\n"

@@ -17,7 +17,7 @@ DECK = Path("benches/uniform.sp")
 CELL_INCLUDES = ("cells/centroid.spice", "benches/centroid_wires.spice")
 
 # Schematic files of a run outside signoff, the core's children included
-SCHEMATIC_CELLS = ("bias", "tia", "core", "pair", "ladder", "summer", "trim_dac")
+SCHEMATIC_CELLS = ("bias", "tia", "core", "pair", "ladder", "summer", "trim_dac", "buffer")
 
 # The bias's input diode, fed by the bench's 1 uA. Its voltage moves by exactly its own
 # threshold draw (3.50 mV on seed 2 at all three corners, within 0.04 %), and a net is
@@ -167,15 +167,21 @@ def render_deck(template: str, root: Path, header: Path, netlist: Path, iph: flo
 
 # NGSPICE
 
+# The tester and the microcontroller read out, so every offset but untrimmed_vc_px is taken there.
 @dataclass(frozen=True)
 class Point:
     vc: float
+    out: float
     vb_first: float
     vb_last: float
     vdiode: float
 
     @property
     def offset_px(self) -> float:
+        return position(self.out, self.vb_first, self.vb_last) - CENTRE_PX
+
+    @property
+    def offset_vc_px(self) -> float:
         return position(self.vc, self.vb_first, self.vb_last) - CENTRE_PX
 
 
@@ -188,7 +194,7 @@ def parse_ngspice_log(text: str, source: str) -> Point:
             raise BenchError(f"{source}: ngspice reported '{line.strip()}'")
 
     values = {}
-    for name in ("vc", "vb_first", "vb_last", "vdiode"):
+    for name in ("vc", "out", "vb_first", "vb_last", "vdiode"):
         found = re.findall(rf"^{name} = (\S+)\s*$", text, re.MULTILINE)
         if not found:
             raise BenchError(f"{source}: no '{name} = ...' line, the run did not finish")
@@ -276,6 +282,7 @@ def run_bench(root: Path, folder: Path, header_path: Path, netlist_path: Path) -
 
     figures = [
         ("untrimmed_px", f"{result.measurements[CODE_NEUTRAL]:.6f}"),
+        ("untrimmed_vc_px", f"{typical_points[CODE_NEUTRAL].offset_vc_px:.6f}"),
         ("residual_px", f"{result.residual:.6f}"),
         ("code", str(result.code)),
     ]

@@ -4,13 +4,13 @@
 
 `define PIXELS 16
 
-module icentra(ph, vb_first, vb_last, vc, trim, en, ibias, vdd, vss);
+module icentra(ph, vb_first, vb_last, vc, out, oe, trim, en, ibias, vdd, vss);
   inout [1:`PIXELS] ph;
-  inout vb_first, vb_last, vc, ibias, vdd, vss;
+  inout vb_first, vb_last, vc, out, oe, ibias, vdd, vss;
   inout [0:4] trim;
   inout [1:`PIXELS] en;
   electrical [1:`PIXELS] ph;
-  electrical vb_first, vb_last, vc, ibias, vdd, vss;
+  electrical vb_first, vb_last, vc, out, oe, ibias, vdd, vss;
   electrical [0:4] trim;
   electrical [1:`PIXELS] en;
 
@@ -18,6 +18,8 @@ module icentra(ph, vb_first, vb_last, vc, trim, en, ibias, vdd, vss);
   electrical [1:`PIXELS] copy;
   // summer diode state, the mirrored current in nA
   electrical diode;
+  // follower output ahead of the pass switch
+  electrical drv;
 
   // PHOTODIODE INPUT AND TIA
   parameter real v_ph = 1.2;          // photodiode node at 10 nA
@@ -60,12 +62,26 @@ module icentra(ph, vb_first, vb_last, vc, trim, en, ibias, vdd, vss);
   parameter real a0 = 0.0122, a1 = 0; // DAC unit over i3, against ls = ln(i3 / 40 nA)
   parameter real fd0 = 300k;          // diode pole at 100 nA
   parameter real fd1 = 1.0;           // ln fd against ln(i3 / 100 nA)
-  parameter real c_vc = 0.3p;         // capacitance at vc of the core and the DAC
+  parameter real c_vc = 0.3p;         // capacitance at vc of the core, the DAC and the buffer
   parameter real g_floor = 1p;        // holds vc towards tap_mid with every pixel dark, not fitted
+
+  // OUTPUT BUFFER
+  // The follower's figures are those of the buffer block with the line's c_line on out and oe
+  // high. The capacitance on drv and the drive current are worked out from them below.
+  parameter real buf_offset = 0;      // out less vc at tap_mid
+  parameter real buf_gain = 1;        // d out / d vc at tap_mid
+  parameter real buf_curve = 0;       // second-order term of out less vc, per V
+  parameter real buf_r_out = 18k;     // at out, pass switch included
+  parameter real buf_pole = 0.87M;    // out over vc with c_line
+  parameter real buf_slew = 1.05M;    // V/s into c_line once the drive current is used up
+  parameter real c_line = 10p;        // line load of the fits, not fitted
+  parameter real r_pass = 2k;         // pass switch on, part of buf_r_out
+  parameter real r_pass_off = 1T;
 
   // BIAS PIN
   parameter real v_bias = 0.6;        // the model's ibias pin, a voltage source through r_ph
 
+  real c_follower, c_drv, i_drive, r_drive, x_follower, v_target, passing;
   real iph, icopy, mratio, enable, fp, lp, itail, lt, x, xc, tap, dtap, u, balance, share;
   real c0, c1, c2, c3, c4, c5;
   real idiode, ib_sum, i3, ls, xs, fd, ratio, unit, code, level;
@@ -140,6 +156,23 @@ module icentra(ph, vb_first, vb_last, vc, trim, en, ibias, vdd, vss);
     ratio = r0 + r1 * xs + r2 * ls + r3 * xs * ls + r4 * ls * ls;
     I(vc, vss) <+ c_vc * ddt(V(vc, vss)) - ib_sum + (ratio + code * unit) * i3 + i_offset
                   + g_floor * (V(vc, vss) - tap_mid);
+
+    // OUTPUT BUFFER
+    // drv is always driven, so the follower stays settled while oe gives the line away.
+    c_follower = 1 / (`M_TWO_PI * buf_r_out * buf_pole);
+    // The fitted pole may lie a few percent above that of buf_r_out and c_line alone, and drv
+    // then keeps a token 10 fF.
+    c_drv = max(c_follower - c_line, 10f);
+    i_drive = buf_slew * c_follower;
+    r_drive = max(buf_r_out - r_pass, 1);
+    x_follower = V(vc, vss) - tap_mid;
+    v_target = V(vc, vss) + buf_offset + (buf_gain - 1) * x_follower + buf_curve * x_follower * x_follower;
+    // The 1 nS keeps drv on the matrix where tanh rounds its slope to zero, which made the first
+    // operating point singular.
+    I(drv, vss) <+ c_drv * ddt(V(drv, vss)) - i_drive * tanh((v_target - V(drv, vss)) / (i_drive * r_drive))
+                   + 1n * (V(drv, vss) - v_target);
+    passing = 0.5 * (1 + tanh((V(oe, vss) - V(vdd, vss) / 2) / en_width));
+    I(drv, out) <+ V(drv, out) * (passing / r_pass + 1 / r_pass_off);
 
     // BIAS
     V(ibias, vss) <+ v_bias + r_ph * I(ibias, vss);

@@ -11,7 +11,7 @@ from conftest import CASES, ROOT
 
 STANDIN = CASES / "datasheet"
 TOOL = ROOT / "tools" / "datasheet.py"
-PLOT_NAMES = ("scan", "two_spot", "bandwidth", "trim", "window", "large_signal")
+PLOT_NAMES = ("scan", "two_spot", "bandwidth", "trim", "window", "readout", "large_signal")
 
 
 def load_tool():
@@ -89,6 +89,75 @@ def test_figures_in_the_text(tmp_path, run_folder, records):
     assert "0.370 px at worst (ff_hot)" in text
     assert "-0.0137 px (sample 2)" in text
     assert "by at most 0.0002 px\nwith the window on, and by up to 5.10 px with it off" in text
+
+
+def test_readout_and_separations_in_the_text(tmp_path, run_folder, records):
+    result = generate(tmp_path, run_folder, records)
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "doc" / "datasheet.md").read_text()
+    assert "| Ten conversions, worst sample against the line before the first | px | 0.0031 | 0.0042 | 0.0027 |" in text
+    assert "| Shortest sample that holds 0.05 px | us | 0.62 | 0.81 | 0.55 |" in text
+    assert "| Noise at out, 1 Hz to 1 MHz, rms | px | 0.0081 | 0.0079 | 0.0085 |" in text
+    assert "| Supply to out at 100 kHz | px/V | 3.80 | 3.41 | 4.22 |" in text
+    assert "| Buffer output resistance at out | kohm | 18.03 | 19.68 | 17.71 |" in text
+    assert "| Separation (px) | Model at ss_cold (px) | Transistors at ss_cold (px) |" in text
+    assert "| 15 | 0.120 | 0.135 |" in text
+    assert text.count("\n| 1") >= 7
+
+
+def test_trace_reads_the_tt_run(run_folder):
+    tool = load_tool()
+    time, line, enable = tool.trace(tool.Run(run_folder), "readout_switch", "readout_switch_trace.txt")
+    assert time[4] == pytest.approx(1.0)
+    assert line[0] == pytest.approx(0.28)
+    assert max(enable) == pytest.approx(1.8) and min(enable) == 0
+
+
+@pytest.mark.parametrize("bench, name", [("readout_sample", "readout_sample_trace.txt"),
+                                         ("readout_switch", "readout_switch_trace.txt")])
+def test_missing_readout_trace_fails(tmp_path, run_folder, records, bench, name):
+    (run_folder / "spec" / bench / "tt" / name).unlink()
+    result = generate(tmp_path, run_folder, records)
+    assert result.returncode != 0
+    assert f"0 tt runs hold {name}" in result.stderr
+    assert not (tmp_path / "doc" / "datasheet.md").exists()
+
+
+def test_two_tt_traces_fail(tmp_path, run_folder, records):
+    folder = run_folder / "spec" / "readout_sample"
+    shutil.copytree(folder / "tt", folder / "tt_spot_12")
+    result = generate(tmp_path, run_folder, records)
+    assert result.returncode != 0
+    assert "2 tt runs hold readout_sample_trace.txt" in result.stderr
+
+
+def test_trace_of_three_columns_fails(tmp_path, run_folder, records):
+    path = run_folder / "spec" / "readout_switch" / "tt" / "readout_switch_trace.txt"
+    lines = path.read_text().splitlines()
+    lines[5] = " ".join(lines[5].split()[:3])
+    path.write_text("\n".join(lines) + "\n")
+    result = generate(tmp_path, run_folder, records)
+    assert result.returncode != 0
+    assert "readout_switch_trace.txt line 6: 3 columns, expected 4" in result.stderr
+
+
+@pytest.mark.parametrize("row", ["readout_sample", "readout_switch", "output_noise", "output_psrr_100k"])
+def test_run_without_a_readout_row_fails(tmp_path, run_folder, records, row):
+    path = run_folder / "spec" / "values.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith(f"{row},")))
+    result = generate(tmp_path, run_folder, records)
+    assert result.returncode != 0
+    assert f"has no row {row}" in result.stderr
+
+
+def test_separation_record_missing_a_separation_fails(tmp_path, run_folder, records):
+    path = records / "two_spot_separations.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith("ss_cold,4,9,")))
+    result = generate(tmp_path, run_folder, records)
+    assert result.returncode != 0
+    assert "every separation from 1 to 15 px" in result.stderr
 
 
 def test_scan_gives_each_pixel_once(run_folder):

@@ -10,8 +10,8 @@ from conftest import ROOT, run_module
 from icentra import model_bench
 from icentra.extract import position
 from icentra.geometry import VB_FIRST_V, VB_LAST_V
-from icentra.model_fit import (FitError, SplitFit, SplitSweep, crossing_down, fit_dac_unit, fit_power_law,
-                               fit_split, fit_summer, fit_tia, TAIL_REF_A)
+from icentra.model_fit import (FitError, SplitFit, SplitSweep, crossing_down, drive_current, fit_buffer, fit_dac_unit,
+                               fit_power_law, fit_split, fit_summer, fit_tia, LINE_LOAD_F, TAIL_REF_A)
 
 TAP_MID = 0.3625
 TAPS = [0.25 + 0.015 * k for k in range(16)]
@@ -161,6 +161,91 @@ def test_crossing_never_reached_fails():
         crossing_down(frequency, np.ones_like(frequency), 0.5)
 
 
+# OUTPUT BUFFER
+
+def buffer_data(offset=0.2e-3, gain=0.985, r_out=11e3, r_pass=2e3, pole=1.4e6, current=12e-6, step=0.225,
+                curve=0.03):
+    vin = np.linspace(0.25, 0.475, 16)
+    vout = vin + offset + (gain - 1) * (vin - TAP_MID) + curve * (vin - TAP_MID) ** 2
+    load_a = np.linspace(-1e-6, 1e-6, 5)
+    load_v = TAP_MID + offset + r_out * load_a
+    load_drive_v = TAP_MID + offset + (r_out - r_pass) * load_a
+    frequency = np.logspace(3, 9, 121)
+    magnitude = gain / np.sqrt(1 + (frequency / pole) ** 2)
+    c_total = 1 / (2 * math.pi * r_out * pole)
+    low, high = 0.0, step / r_out
+    for _ in range(100):
+        line = (low + high) / 2
+        if line < current * math.tanh((step - line * r_pass) / (current * (r_out - r_pass))):
+            low = line
+        else:
+            high = line
+    rate = low / c_total
+    return vin, vout, TAP_MID, load_a, load_v, load_drive_v, frequency, magnitude, step, rate, -rate
+
+
+def test_buffer_fit_recovers_its_figures():
+    fit = fit_buffer(*buffer_data())
+    assert fit.offset == pytest.approx(0.2e-3, abs=1e-9)
+    assert fit.gain == pytest.approx(0.985, rel=1e-9)
+    assert fit.curve == pytest.approx(0.03, rel=1e-6)
+    assert fit.worst_residual < 1e-12
+    assert fit.r_out == pytest.approx(11e3, rel=1e-9)
+    assert fit.r_pass == pytest.approx(2e3, rel=1e-9)
+    assert fit.pole == pytest.approx(1.4e6, rel=0.01)
+    c_total = 1 / (2 * math.pi * fit.r_out * fit.pole)
+    assert fit.slew * c_total == pytest.approx(12e-6, rel=0.01)
+    assert set(fit.values()) == {"buf_offset", "buf_gain", "buf_curve", "buf_r_out", "r_pass", "buf_pole", "buf_slew"}
+
+
+def test_drive_current_inverts_the_tanh_stage():
+    rate = 16e-6 * math.tanh(0.225 / (16e-6 * 7.4e3))
+    assert drive_current(rate, 0.225, 7.4e3) == pytest.approx(16e-6, rel=1e-9)
+
+
+def test_buffer_that_never_slews_fails():
+    data = list(buffer_data())
+    data[9], data[10] = 1e9, -1e9
+    with pytest.raises(FitError, match="no slew limit"):
+        fit_buffer(*data)
+
+
+def test_buffer_pole_above_the_line_fails():
+    # 11 kohm into 10 pF alone puts the pole at 1.447 MHz, and 5 % above it the fit holds
+    fit_buffer(*buffer_data(pole=1.5e6))
+    with pytest.raises(FitError, match="less than the line's 10 pF"):
+        fit_buffer(*buffer_data(pole=1.55e6))
+
+
+@pytest.mark.parametrize("r_pass", [-100.0, 12e3])
+def test_buffer_pass_switch_outside_the_output_resistance_fails(r_pass):
+    with pytest.raises(FitError, match="pass switch of"):
+        fit_buffer(*buffer_data(r_pass=r_pass))
+
+
+def test_buffer_deck_drives_the_cell_from_its_bias_branch(tmp_path):
+    deck = model_bench.buffer_deck(tmp_path / "header.spice", tmp_path / "cells.spice").splitlines()
+    (bias,) = [line.split() for line in deck if line.startswith("xbias ")]
+    (buffer,) = [line.split() for line in deck if line.startswith("xbuf ")]
+    assert bias[1:-1] == ["ibias", "vref", "nbias", "ncas", "pbuf", "vdd", "0"]
+    assert buffer[1:-1] == ["in", "out", "oe", "pbuf", "vdd", "0"]
+    assert len(buffer) - 2 == len(subckt_ports(ROOT / "cells/buffer.spice", "buffer"))
+    assert len(bias) - 2 == len(subckt_ports(ROOT / "cells/bias.spice", "bias"))
+    assert f"cline out 0 {LINE_LOAD_F:g}" in deck
+    for table in ("buffer_dc.txt", "buffer_ac.txt", "buffer_step.txt"):
+        assert any(line.startswith(f"wrdata {table} ") for line in deck)
+    assert "wrdata buffer_load.txt v(out) v(xbuf.drv)" in deck
+
+
+def test_bench_refuses_a_netlist_without_the_buffer(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=1.8\n")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("".join(f".subckt {cell} a b\n.ends {cell}\n" for cell in ("core", "tia", "bias", "trim_dac")))
+    with pytest.raises(model_bench.BenchError, match="no .subckt buffer"):
+        model_bench.run_bench(ROOT, tmp_path / "run", header, netlist, 1.8)
+
+
 # BENCH INPUTS
 
 def test_missing_block_run_fails(tmp_path):
@@ -251,7 +336,8 @@ def test_model_cell_takes_the_channel_ports():
     cell = model_bench.model_cell("")
     (ports,) = [line.split()[2:] for line in cell.splitlines() if line.startswith(".subckt centroid ")]
     assert ports == subckt_ports(ROOT / "cells/centroid.spice", "centroid")
-    assert [f"en{k}" for k in range(1, 17)] == ports[24:40]
+    assert ports[18:21] == ["vc", "out", "oe"]
+    assert [f"en{k}" for k in range(1, 17)] == ports[26:42]
 
 
 def test_tia_fixture_enables_its_pixel(tmp_path):
@@ -260,6 +346,8 @@ def test_tia_fixture_enables_its_pixel(tmp_path):
     assert instance[1:-1] == ["ph", "tail", "en", "vref", "nbias", "ncas", "vdd", "0"]
     assert len(instance) - 2 == len(subckt_ports(ROOT / "cells/tia.spice", "tia"))
     assert "ren en vdd 1k" in deck
+    (bias,) = [line.split() for line in deck if line.startswith("xbias ")]
+    assert len(bias) - 2 == len(subckt_ports(ROOT / "cells/bias.spice", "bias"))
 
 
 def test_points_deck_shuts_pixels_for_one_point_only(tmp_path):
@@ -311,3 +399,39 @@ def test_compiled_model_shuts_a_pixel_by_its_enable(tmp_path, ngspice_kit):
     assert at[2] == pytest.approx(at[0], abs=1e-4)
     assert at[3] == pytest.approx(at[4], abs=1e-4)
     assert at[4] < at[0] - 2
+
+
+@pytest.mark.ngspice
+def test_compiled_model_follows_its_buffer_card(tmp_path, ngspice_kit):
+    if shutil.which("openvaf") is None:
+        pytest.fail("openvaf is not on PATH; this test needs it")
+    osdi = model_bench.compile_model(ROOT, tmp_path)
+    card = (f".model {model_bench.MODEL_NAME} icentra\n+ tap_mid={TAP_MID}\n+ buf_offset=0.5m\n+ buf_gain=0.98\n"
+            "+ buf_curve=0.04\n+ buf_r_out=11k\n+ r_pass=2k\n+ buf_pole=1.4meg\n+ buf_slew=1.05meg\n")
+    cell = tmp_path / "model_cell.spice"
+    cell.write_text(model_bench.model_cell(card))
+    model_bench.run_ngspice(tmp_path, "model_buffer", model_bench.model_buffer_deck(1.8, cell, osdi))
+    fit = model_bench.buffer_fit(tmp_path, "model_buffer")
+    assert fit.offset == pytest.approx(0.5e-3, abs=5e-6)
+    assert fit.gain == pytest.approx(0.98, abs=1e-5)
+    assert fit.curve == pytest.approx(0.04, abs=1e-4)
+    assert fit.r_out == pytest.approx(11e3, rel=0.01)
+    assert fit.r_pass == pytest.approx(2e3, rel=0.01)
+    assert fit.pole == pytest.approx(1.4e6, rel=0.05)
+    assert fit.slew == pytest.approx(1.05e6, rel=0.07)
+
+
+@pytest.mark.ngspice
+def test_compiled_model_gives_the_line_away_when_oe_is_low(tmp_path, ngspice_kit):
+    if shutil.which("openvaf") is None:
+        pytest.fail("openvaf is not on PATH; this test needs it")
+    osdi = model_bench.compile_model(ROOT, tmp_path)
+    cell = tmp_path / "model_cell.spice"
+    cell.write_text(model_bench.model_cell(f".model {model_bench.MODEL_NAME} icentra\n"))
+    lines = model_bench.model_points_deck("t", 1.8, cell, osdi, [({8: 50e-9}, frozenset())]).splitlines()
+    # A second source holds the line at 1 V through 1 Mohm, and out follows it once oe is low.
+    lines[lines.index("roe oe high 1k")] = "roe oe high 1k\nroff oe 0 1\nvline line 0 1\nrline line out 1meg"
+    lines[lines.index('echo "case_0 = $&vcase"')] += '\nlet vline = v(out)\necho "line = $&vline"'
+    log = model_bench.run_ngspice(tmp_path, "oe", "\n".join(lines) + "\n")
+    assert model_bench.printed(log, "line", "oe.log") == pytest.approx(1.0, abs=1e-3)
+    assert position(model_bench.printed(log, "case_0", "oe.log"), VB_FIRST_V, VB_LAST_V) == pytest.approx(8.0, abs=0.05)

@@ -89,9 +89,10 @@ def test_run_cut_short_fails():
 
 # OPERATING POINT
 
-def test_uniform_offset():
+def test_uniform_offset_is_read_at_out():
+    # out sits 1.5 mV (0.1 px) above vc in the stand-in log
     text = (INPUTS / "uniform_stdout.txt").read_text()
-    assert records.uniform_offset(text, "case") == pytest.approx(0.0552147, abs=1e-6)
+    assert records.uniform_offset(text, "case") == pytest.approx(0.1554129, abs=1e-6)
 
 
 @pytest.mark.parametrize("name", ["uniform_nan.txt", "uniform_unfinished.txt"])
@@ -197,6 +198,13 @@ def test_missing_run_file_fails(run_folder, name):
         records.find_corners(run_folder)
 
 
+def test_run_without_ss_cold_fails(run_folder, tmp_path):
+    completed = run_tool("--run", run_folder, "--out", tmp_path / "out", "--work", tmp_path / "work")
+    assert completed.returncode == 1
+    assert "has no ss_cold folder" in completed.stderr
+    assert not (tmp_path / "out").exists()
+
+
 def test_run_without_tt_fails(run_folder, tmp_path):
     (run_folder / "tt").rename(run_folder / "ss_cold")
     completed = run_tool("--run", run_folder, "--out", tmp_path / "out", "--work", tmp_path / "work")
@@ -216,6 +224,33 @@ def test_missing_run_folder_fails(tmp_path):
 def test_two_spot_line():
     rows = [(Case(4, 8, 1 / 9), 4.94176, 4.8)]
     assert records.two_spot_lines("tt", rows, "extracted") == ["tt,4,8,0.1111,90,10,4.9418,4.8,0.1418,extracted"]
+
+
+def test_separation_rows_set_the_model_beside_the_transistors():
+    cases = [Case(1, 15, 1 / 9), Case(8, 1, 1 / 9)]
+    results = {("two_spot", "model", "ss_cold"): [(case, 5.0 + case.separation, 0.0) for case in cases]
+               + [(Case(2, 1, 1 / 9), 2.0, 0.0)]}
+    results.update({("two_spot", "wide", ratio): [] for ratio in records.WIDE_RATIOS})
+    results[("two_spot", "wide", 1 / 9)] = [(Case(1, 15, 1 / 9), 2.5, 2.5), (Case(8, 1, 1 / 9), 8.2, 8.1)]
+    rows = records.separation_rows(results)
+    assert [(case.separation, model, drawn) for case, _, model, drawn in rows] == [(1, 6.0, 8.2), (15, 20.0, 2.5)]
+    assert records.separation_lines(rows[:1], "drawn") == [
+        "ss_cold,8,1,0.1111,90,10,8.1,6.0000,8.2000,-2.1,0.1,drawn"]
+
+
+def test_separation_missing_from_the_model_fails():
+    results = {("two_spot", "model", "ss_cold"): []}
+    results.update({("two_spot", "wide", ratio): [] for ratio in records.WIDE_RATIOS})
+    results[("two_spot", "wide", 1.0)] = [(Case(4, 8, 1.0), 8.0, 8.0)]
+    with pytest.raises(records.RecordError, match="has no Case"):
+        records.separation_rows(results)
+
+
+def test_wide_cases_light_one_pixel_from_dark_a_step():
+    cases = [Case((1 + 16 - separation) // 2, separation, 1.0) for separation in records.WIDE_SEPARATIONS]
+    assert [case.separation for case in cases] == list(range(15, 0, -1))
+    for before, after in zip(cases, cases[1:]):
+        assert len(set(after.currents) - set(before.currents)) <= 1
 
 
 def test_code_step():

@@ -89,6 +89,7 @@ def test_render_deck_substitutes_every_marker(tmp_path):
     assert f'.include "{(tmp_path / "h.spice").resolve()}"' in lines
     assert f'.include "{(tmp_path / "cells/centroid.spice").resolve()}"' in lines
     assert f"let vdiode = {PROBE}" in lines
+    assert "print out" in lines and "print vc" in lines
     assert "set num_threads=1" in lines
     statements = [line for line in lines[1:] if line and not line.startswith("*")]
     assert statements[0] == f'.include "{(tmp_path / "h.spice").resolve()}"'
@@ -105,13 +106,15 @@ def test_render_deck_fails_on_missing_marker(tmp_path):
 
 def test_log_known_offset():
     point = parse_ngspice_log((CASES / "ngspice_uniform.txt").read_text(), "case")
-    assert point.offset_px == pytest.approx(0.25)
+    assert point.offset_px == pytest.approx(0.35)
+    assert point.offset_vc_px == pytest.approx(0.25)
     assert point.vdiode == pytest.approx(6.358252804938e-01)
 
 
 @pytest.mark.parametrize("case, message", [
     ("ngspice_no_vc.txt", "no 'vc = ...' line"),
     ("ngspice_vc_nan.txt", "vc = nan is not a finite number"),
+    ("ngspice_no_out.txt", "no 'out = ...' line"),
     ("ngspice_op_failed.txt", "simulation(s) aborted"),
 ])
 def test_bad_log_fails(case, message):
@@ -166,6 +169,8 @@ def test_corner_run_on_standin(project, ngspice_kit):
     assert 0 <= values["code"][0] <= 31
     assert abs(values["residual_px"][0]) <= 0.025
     assert abs(values["untrimmed_px"][0]) > 0.1
+    # The stand-in buffer adds 0.1 px at out to whatever vc reads.
+    assert values["untrimmed_px"][0] == pytest.approx(values["untrimmed_vc_px"][0] + 0.1, abs=1e-3)
     assert len(values["held_px"]) == 3
     assert len(values["centred_px"]) == 1
     assert values["mismatch_shift_typical_mv"][0] != 0
@@ -185,9 +190,11 @@ def test_known_offset_without_mismatch(project, ngspice_kit):
     result = run_module("icentra.trim_bench", cwd=root, env=env)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    # The stand-in core carries 3 mV (0.2 px) of offset and its DAC 0.05 px a code.
-    assert values["untrimmed_px"] == [pytest.approx(0.2, abs=1e-4)]
-    assert values["code"] == [20]
+    # The stand-in core carries 3 mV (0.2 px) of offset, its buffer 1.5 mV (0.1 px) more, and its
+    # DAC 0.05 px a code. The code is searched at out, so it takes back both.
+    assert values["untrimmed_px"] == [pytest.approx(0.3, abs=1e-4)]
+    assert values["untrimmed_vc_px"] == [pytest.approx(0.2, abs=1e-4)]
+    assert values["code"] == [22]
     assert values["residual_px"] == [pytest.approx(0.0, abs=1e-4)]
     assert values["held_px"] == [pytest.approx(0.0, abs=1e-3)] * 3
     # Two pixels alone see the same 3 mV, so the stand-in's centred spot reads the trimmed code's residual.
@@ -222,7 +229,7 @@ def test_standalone_seed_writes_trim_file(project, ngspice_kit):
 # MISMATCH DRAW
 
 def point(vdiode):
-    return trim_bench.Point(vc=0.3625, vb_first=0.25, vb_last=0.475, vdiode=vdiode)
+    return trim_bench.Point(vc=0.3625, out=0.3625, vb_first=0.25, vb_last=0.475, vdiode=vdiode)
 
 
 def test_one_draw_within_the_solver_tolerance():

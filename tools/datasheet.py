@@ -24,50 +24,19 @@ COLOURS = {"tt": "#1f77b4", "ss_cold": "#2ca02c", "ff_hot": "#d62728"}
 MARKERS = {"schematic": "o", "extracted": "s", "drawn": "D"}
 TRIM_CORNER = "tt"
 
-# Figures printed by benches of the run: log, figure, words, unit, digits
-MODEL_LOG = "spec/model/{corner}/command.log"
-STEP_LOG = "spec/large_step/{corner}/post.log"
-HOP_LOG = "spec/spot_hop/{corner}/post.log"
-ENABLE_LOG = "spec/enable_step/{corner}/post.log"
-MODEL_FIGURES = (
-    (MODEL_LOG, "gap_px", "Largest gap between the model's and the transistors' two-spot errors", "px", 4),
-    (MODEL_LOG, "model_worst_two_spot_px", "Model's worst two-spot error, ratios 1/9 to 9", "px", 3),
-    (MODEL_LOG, "copy_ratio", "Copy ratio at 10 nA", "", 4),
-    (MODEL_LOG, "tia_pole_10n_khz", "TIA pole at 10 nA", "kHz", 0),
-    (MODEL_LOG, "pair_slope_per_v", "Pair slope at the tap, 40 nA tail", "1/V", 3),
-    (MODEL_LOG, "summer_ratio", "Summer ratio at 40 nA, mid-ladder", "", 4),
-    (MODEL_LOG, "c_vc_ff", "Capacitance at vc of the core and the DAC", "fF", 0),
-)
-STEP_FIGURES = (
-    (STEP_LOG, "settle_10n_us", "Dark to 10 nA, settling to 0.1 px", "us", 1),
-    (STEP_LOG, "excursion_10n_px", "Dark to 10 nA, largest excursion", "px", 3),
-    (STEP_LOG, "settle_1n_us", "Dark to 1 nA, settling to 0.1 px", "us", 1),
-    (STEP_LOG, "excursion_1n_px", "Dark to 1 nA, largest excursion", "px", 3),
-    (HOP_LOG, "settle_us", "Spot hop, settling to 0.1 px", "us", 1),
-    (HOP_LOG, "excursion_px", "Spot hop, largest excursion", "px", 3),
-    (ENABLE_LOG, "settle_us", "Pixel enabled under 100 nA, settling to 0.1 px", "us", 1),
-    (ENABLE_LOG, "excursion_px", "Pixel enabled under 100 nA, largest excursion", "px", 3),
-)
-WINDOW_ROWS = (
-    ("window_rejection", "Stray spot outside the window, worst distance from the tracked spot alone", "px", 4),
-    ("window_rejection_settle", "Settling after the frame's ninth bit, to 0.1 px", "us", 1),
-    ("disabled_pixel_leak", "Shut pixel under 100 nA, shift of a lone 1 nA spot", "px", 4),
-    ("enable_return", "Pixel enabled under 100 nA, settling to 0.1 px", "us", 1),
-)
-WAVES = (("10 nA step", "spec/large_step/tt/large_step_10n.txt"),
-         ("1 nA step", "spec/large_step/tt/large_step_1n.txt"),
+WAVES = (("10 nA step", "spec/large_step/tt/large_step_10n.txt"), ("1 nA step", "spec/large_step/tt/large_step_1n.txt"),
          ("spot hop", "spec/spot_hop/tt/spot_hop.txt"))
 
-RECORDS = {
-    "two_spot_model": ("corner", "first_pixel", "separation_px", "ratio", "first_na", "second_na",
-                       "position_px", "mean_px", "error_px"),
-    "bandwidth_model": ("corner", "iph_na", "f3db_khz", "source"),
-    "trim_codes_model": ("corner", "code", "offset_px"),
-    "window_model": ("corner", "window_px", "first_pixel", "last_pixel", "tracked_pixel", "stray_pixel", "window",
-                     "alone_px", "position_px", "shift_px"),
-}
-RECORDS["two_spot_transistors"] = RECORDS["two_spot_model"] + ("netlist",)
-RECORDS["trim_codes_transistors"] = RECORDS["trim_codes_model"] + ("netlist",)
+TWO_SPOT = "corner,first_pixel,separation_px,ratio,first_na,second_na"
+RECORDS = {name: tuple(columns.split(",")) for name, columns in (
+    ("two_spot_model", TWO_SPOT + ",position_px,mean_px,error_px"),
+    ("two_spot_transistors", TWO_SPOT + ",position_px,mean_px,error_px,netlist"),
+    ("two_spot_separations", TWO_SPOT + ",mean_px,model_px,transistor_px,model_error_px,transistor_error_px,netlist"),
+    ("bandwidth_model", "corner,iph_na,f3db_khz,source"),
+    ("trim_codes_model", "corner,code,offset_px"),
+    ("trim_codes_transistors", "corner,code,offset_px,netlist"),
+    ("window_model", "corner,window_px,first_pixel,last_pixel,tracked_pixel,stray_pixel,window,alone_px,"
+                     "position_px,shift_px"))}
 WORDS = ("corner", "netlist", "source", "window")
 
 
@@ -163,18 +132,16 @@ class Run:
         return [found[corner] for corner in CORNERS]
 
 
-def corner_table(rows) -> str:
-    """Rows of (words, unit, digits, one value a corner)."""
-    lines = ["| Figure | Unit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
-    for words, unit, digits, values in rows:
-        lines.append(f"| {words} | {unit} | " + " | ".join(f"{value:.{digits}f}" for value in values) + " |")
-    return "\n".join(lines)
+# {model.copy_ratio:.4f} in the template gives that figure's cells at tt, ss_cold and ff_hot
+class Figures:
+    def __init__(self, read_at, values: tuple = ()):
+        self.read_at, self.values = read_at, values
 
+    def __getattr__(self, name: str) -> "Figures":
+        return Figures(self.read_at, tuple(self.read_at(name)))
 
-def bench_table(run: Run, figures) -> str:
-    return corner_table((words, unit, digits, [printed(run.folder / log.format(corner=corner), name)
-                                               for corner in CORNERS])
-                        for log, name, words, unit, digits in figures)
+    def __format__(self, spec: str) -> str:
+        return " | ".join(format(value, spec) for value in self.values)
 
 
 def read_record(folder: Path, name: str) -> list[dict]:
@@ -197,19 +164,48 @@ def read_record(folder: Path, name: str) -> list[dict]:
     return records
 
 
-def read_wave(path: Path) -> tuple[list[float], list[float]]:
-    times, positions = [], []
+def read_columns(path: Path, count: int) -> list[list[float]]:
+    rows = []
     for line_number, line in enumerate(read(path, "waveform").splitlines(), start=1):
         fields = line.split()
-        if line_number == 1 and fields == ["time", "v(vc)"]:
+        if line_number == 1 and fields and not re.fullmatch(NUMBER, fields[0]):
             continue
-        if len(fields) != 2:
-            raise DatasheetError(f"{path} line {line_number}: expected time and v(vc)")
-        times.append(number(fields[0], f"{path} line {line_number}") * 1e6)
-        positions.append(position(number(fields[1], f"{path} line {line_number}")))
-    if len(times) < 2:
+        if len(fields) != count:
+            raise DatasheetError(f"{path} line {line_number}: {len(fields)} columns, expected {count}")
+        rows.append([number(field, f"{path} line {line_number}") for field in fields])
+    if len(rows) < 2:
         raise DatasheetError(f"{path} holds fewer than two points")
-    return times, positions
+    return [list(column) for column in zip(*rows)]
+
+
+def read_wave(path: Path) -> tuple[list[float], list[float]]:
+    times, vc = read_columns(path, 2)
+    return [time * 1e6 for time in times], [position(value) for value in vc]
+
+
+def trace(run: Run, bench: str, name: str) -> tuple[list[float], list[float], list[float]]:
+    found = sorted((run.folder / "spec" / bench).glob(f"tt*/{name}"))
+    if len(found) != 1:
+        raise DatasheetError(f"{run.folder / 'spec' / bench}: {len(found)} tt runs hold {name}, one is needed")
+    time, first, _, second = read_columns(found[0], 4)
+    return [value * 1e6 for value in time], first, second
+
+
+def worst(rows: list[dict], key: str, value: str = "error_px") -> tuple[list, list]:
+    found = {}
+    for row in rows:
+        found[row[key]] = max(found.get(row[key], 0.0), abs(row[value]))
+    return sorted(found), [found[item] for item in sorted(found)]
+
+
+def separation_table(rows: list[dict]) -> str:
+    separations, model = worst(rows, "separation_px", "model_error_px")
+    drawn = worst(rows, "separation_px", "transistor_error_px")[1]
+    if separations != list(range(1, LAST_PIXEL - FIRST_PIXEL + 1)):
+        raise DatasheetError("the two-spot record does not hold every separation from 1 to 15 px")
+    lines = ["| Separation (px) | Model at {0} (px) | Transistors at {0} (px) |".format(rows[0]["corner"]),
+             "|---|---|---|"]
+    return "\n".join(lines + [f"| {key:.0f} | {a:.3f} | {b:.3f} |" for key, a, b in zip(separations, model, drawn)])
 
 
 def scan(run: Run, corner: str) -> tuple[list[int], list[float]]:
@@ -244,7 +240,6 @@ def code_step(rows: list[dict], corner: str) -> float:
 
 def plots(run: Run, records: dict, samples: list, folder: Path) -> None:
     import matplotlib
-
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
@@ -257,12 +252,6 @@ def plots(run: Run, records: dict, samples: list, folder: Path) -> None:
     def save(made, name):
         made.savefig(folder / f"datasheet_{name}.png", dpi=100, metadata={"Software": None})
         plt.close(made)
-
-    def worst(rows, key):
-        found = {}
-        for row in rows:
-            found[row[key]] = max(found.get(row[key], 0.0), abs(row["error_px"]))
-        return sorted(found), [found[item] for item in sorted(found)]
 
     made, (left, right) = figure(2)
     for corner in CORNERS:
@@ -278,9 +267,10 @@ def plots(run: Run, records: dict, samples: list, folder: Path) -> None:
     save(made, "scan")
 
     made, axes = figure(2, sharey=True)
+    wide = [{**row, "error_px": row["transistor_error_px"]} for row in records["two_spot_separations"]]
     for corner in CORNERS:
         curves = [row for row in records["two_spot_model"] if row["corner"] == corner]
-        points = [row for row in records["two_spot_transistors"] if row["corner"] == corner]
+        points = [row for row in records["two_spot_transistors"] + wide if row["corner"] == corner]
         for axis, key in zip(axes, ("ratio", "separation_px")):
             axis.plot(*worst(curves, key), "-", color=COLOURS[corner], linewidth=1, label=f"{corner} model")
             if points:
@@ -328,6 +318,18 @@ def plots(run: Run, records: dict, samples: list, folder: Path) -> None:
     axis.set(xlabel="time (us)", ylabel="position (px)")
     save(made, "window")
 
+    made, (left, right) = figure(2)
+    time, line, capacitor = trace(run, "readout_sample", "readout_sample_trace.txt")
+    left.plot(time, capacitor, color="#7f7f7f", linewidth=0.8, label="sampling capacitor")
+    left.plot(time, line, linewidth=1, label="out")
+    left.set(xlabel="time (us)", ylabel="voltage (V)")
+    left.legend()
+    time, line, enable = trace(run, "readout_switch", "readout_switch_trace.txt")
+    right.plot(time, [position(value) for value in line], linewidth=1)
+    right.set(xlabel="time (us)", ylabel="line position (px)")
+    right.twinx().plot(time, enable, color="#7f7f7f", linewidth=0.8, linestyle=":")
+    save(made, "readout")
+
     made, axes = figure(len(WAVES), 2.4)
     for axis, (title, name) in zip(axes, WAVES):
         axis.plot(*read_wave(run.folder / name), linewidth=1)
@@ -351,11 +353,9 @@ def write(args) -> str:
     schematic = ("Every block was simulated from its drawn layout, extracted by Magic with capacitance, "
                  "and the top level's wire loads come from the extraction of the whole drawn channel."
                  if not run.schematic else f"The {listed(run.schematic)} were simulated from their schematics.")
-    worst_model = max(abs(row["error_px"]) for row in records["two_spot_model"])
     fields = {
-        "run": os.path.relpath(run.folder, ROOT), "date": run.date, "verdict": run.verdict,
-        "records": os.path.relpath(args.records, ROOT), "netlists": schematic,
-        "samples": len(samples), "table": "\n".join(run.table),
+        "run": os.path.relpath(run.folder, ROOT), "date": run.date, "verdict": run.verdict, "samples": len(samples),
+        "records": os.path.relpath(args.records, ROOT), "netlists": schematic, "table": "\n".join(run.table),
         "unmet": "\nRows not met in this run:\n\n" + "\n".join(unmet) + "\n" if unmet else "",
         "resistance": listed(f"{printed(run.folder / f'spec/vc_load/{corner}/run.log', 'rout_mohm'):.1f} Mohm "
                              f"at {corner}" for corner in CORNERS),
@@ -366,14 +366,14 @@ def write(args) -> str:
         "steps": listed(f"{code_step(records['trim_codes_model'], corner):+.4f} px a code at {corner}"
                         for corner in CORNERS),
         "wide": "{1:.3f} px at worst ({0})".format(*run.worst("two_spot_wide")),
-        "model_wide": f"{worst_model:.3f} px",
+        "model_wide": f"{max(abs(row['error_px']) for row in records['two_spot_model']):.3f} px",
         "window_on": max(abs(row["shift_px"]) for row in records["window_model"] if row["window"] == "on"),
         "window_off": max(abs(row["shift_px"]) for row in records["window_model"] if row["window"] == "off"),
-        "window_figures": corner_table((words, unit, digits, run.at_corners(name))
-                                       for name, words, unit, digits in WINDOW_ROWS),
-        "steps_table": bench_table(run, STEP_FIGURES),
-        "model_table": bench_table(run, MODEL_FIGURES),
+        "separations": separation_table(records["two_spot_separations"]), "row": Figures(run.at_corners),
     }
+    logs = {"model": "command.log", "large_step": "post.log", "spot_hop": "post.log", "enable_step": "post.log"}
+    fields.update({bench: Figures(lambda name, path=f"spec/{bench}/{{}}/{log}": [
+        printed(run.folder / path.format(corner), name) for corner in CORNERS]) for bench, log in logs.items()})
     return (ROOT / "tools/datasheet_template.md").read_text().format(**fields)
 
 

@@ -47,6 +47,12 @@ SAMPLE_BEFORE_S = 2e-6
 SETTLE_WINDOW_S = 30e-6
 SETTLE_PX = 0.002                    # largest movement of vc over the window before the sample
 
+# Every separation on the transistors at the two_spot row's worst corner, window off. Each case
+# shares a lit pixel with the one before, so only one pixel a step comes on from dark.
+WIDE_CORNER = "ss_cold"
+WIDE_SEPARATIONS = tuple(range(LAST_PIXEL - FIRST_PIXEL, 0, -1))
+WIDE_RATIOS = MODEL_RATIOS
+
 # BANDWIDTH
 BANDWIDTH_NA = (1, 1.5, 2.2, 3.3, 4.7, 6.8, 11.6, 15, 22, 30, 47, 68, 100)
 TRANSISTOR_BANDWIDTH_NA = (1, 2.2, 11.6, 30, 100)
@@ -68,6 +74,8 @@ STRAY_A = 90e-9
 TWO_SPOT_COLUMNS = "corner,first_pixel,separation_px,ratio,first_na,second_na,position_px,mean_px,error_px"
 BANDWIDTH_COLUMNS = "corner,iph_na,f3db_khz,source"
 TRIM_COLUMNS = "corner,code,offset_px"
+SEPARATION_COLUMNS = ("corner,first_pixel,separation_px,ratio,first_na,second_na,mean_px,model_px,transistor_px,"
+                      "model_error_px,transistor_error_px,netlist")
 WINDOW_COLUMNS = ("corner,window_px,first_pixel,last_pixel,tracked_pixel,stray_pixel,window,alone_px,position_px,"
                   "shift_px")
 
@@ -282,8 +290,9 @@ def bandwidth_khz(table: np.ndarray, deck_khz: float, source: str) -> float:
 
 
 def uniform_offset(text: str, source: str) -> float:
-    vc, first, last = (printed(text, name, source) for name in ("vc", "vb_first", "vb_last"))
-    return position(vc, first, last) - CENTRE_PX
+    """Offset at out, where the trim is searched."""
+    out, first, last = (printed(text, name, source) for name in ("out", "vb_first", "vb_last"))
+    return position(out, first, last) - CENTRE_PX
 
 
 def two_spot_row(corner: str, case: Case, vc: float) -> tuple[Case, float, float]:
@@ -361,9 +370,9 @@ def model_window(corner: Corner, work: Path) -> list[tuple[WindowPoint, float, f
     return window_rows(points, run_ngspice(work, "window", deck), f"{work}/window.log")
 
 
-def transistor_two_spot(corner: Corner, work: Path, ratio: float) -> list[tuple[Case, float, float]]:
-    cases = [Case((FIRST_PIXEL + LAST_PIXEL - separation) // 2, separation, ratio)
-             for separation in TRANSISTOR_SEPARATIONS]
+def transistor_two_spot(corner: Corner, work: Path, ratio: float,
+                        separations=TRANSISTOR_SEPARATIONS) -> list[tuple[Case, float, float]]:
+    cases = [Case((FIRST_PIXEL + LAST_PIXEL - separation) // 2, separation, ratio) for separation in separations]
     name = f"two_spot_{ratio:.4f}"
     table = work / f"{name}.txt"
     table.unlink(missing_ok=True)
@@ -444,7 +453,31 @@ def transistor_two_spot_rows(results: dict) -> list:
     return sorted(rows, key=lambda row: (row[0].separation, row[0].ratio))
 
 
-def write_records(out: Path, results: dict, names: list[str], netlist: str, source: str) -> dict[str, int]:
+def separation_rows(results: dict) -> list[tuple[Case, float, float, float]]:
+    """Each case at the wide corner with the model's position and the transistors'."""
+    model = {case: at for case, at, _ in results[("two_spot", "model", WIDE_CORNER)]}
+    rows = []
+    for ratio in WIDE_RATIOS:
+        for case, at, mean in results[("two_spot", "wide", ratio)]:
+            if case not in model:
+                raise RecordError(f"the model's sweep at {WIDE_CORNER} has no {case}")
+            rows.append((case, mean, model[case], at))
+    return sorted(rows, key=lambda row: (row[0].separation, row[0].ratio))
+
+
+def separation_lines(rows, netlist: str) -> list[str]:
+    lines = []
+    for case, mean, model, drawn in rows:
+        first, second = case.currents[case.first_pixel], case.currents[case.first_pixel + case.separation]
+        fields = [WIDE_CORNER, str(case.first_pixel), str(case.separation), significant(case.ratio, 4),
+                  significant(first * 1e9, 5), significant(second * 1e9, 5), significant(mean, 6), f"{model:.4f}",
+                  f"{drawn:.4f}", significant(model - mean, 4), significant(drawn - mean, 4), netlist]
+        lines.append(",".join(fields))
+    return lines
+
+
+def write_records(out: Path, results: dict, names: list[str], netlist: str, source: str,
+                  wide_netlist: str) -> dict[str, int]:
     transistors = f"the transistors at {TRANSISTOR_CORNER} without mismatch ({NETLIST_WORDS[netlist]})"
     out.mkdir(parents=True, exist_ok=True)
     sizes = {}
@@ -464,6 +497,13 @@ def write_records(out: Path, results: dict, names: list[str], netlist: str, sour
            TWO_SPOT_COLUMNS + ",netlist",
            two_spot_lines(TRANSISTOR_CORNER, transistor_two_spot_rows(results), netlist))
 
+    record("two_spot_separations.csv",
+           f"every separation from 1 to 15 px with the window off at {WIDE_CORNER}, the trim at code 16 and the "
+           "brighter spot at 90 nA, the pair centred on the array; model_px is the fitted Verilog-A model's DC "
+           f"operating point and transistor_px the transistors at {WIDE_CORNER} without mismatch "
+           f"({NETLIST_WORDS[wide_netlist]}), vc read as in two_spot_transistors.csv",
+           SEPARATION_COLUMNS, separation_lines(separation_rows(results), wide_netlist))
+
     lines = []
     for name in names:
         lines += [f"{name},{idc_na:g},{significant(results[('bandwidth', name, idc_na)], 5)},model"
@@ -478,13 +518,13 @@ def write_records(out: Path, results: dict, names: list[str], netlist: str, sour
 
     record("trim_codes_model.csv",
            "every row is the fitted Verilog-A model at its corner on benches/uniform.sp, uniform 10 nA on all "
-           "sixteen pixels, offset from 8.5 px; the transistors are in trim_codes_transistors.csv",
+           "sixteen pixels, offset at out from 8.5 px; the transistors are in trim_codes_transistors.csv",
            TRIM_COLUMNS,
            [f"{name},{code},{significant(results[('trim', name, code)], 5)}" for name in names for code in CODES])
 
     record("trim_codes_transistors.csv",
-           f"every row is {transistors} on benches/uniform.sp, uniform 10 nA on all sixteen pixels, offset from "
-           "8.5 px; the model is in trim_codes_model.csv",
+           f"every row is {transistors} on benches/uniform.sp, uniform 10 nA on all sixteen pixels, offset at out "
+           "from 8.5 px; the model is in trim_codes_model.csv",
            TRIM_COLUMNS + ",netlist",
            [f"{TRANSISTOR_CORNER},{code},{significant(results[('trim', 'transistors', code)], 5)},{netlist}"
             for code in TRANSISTOR_CODES])
@@ -524,6 +564,16 @@ def print_summary(results: dict, names: list[str]) -> None:
         gaps[case.separation] = max(gaps.get(case.separation, 0.0), abs(model[case] - (at - mean)))
         print(f"{case.separation:>10} {case.ratio:8.4f} {model[case]:8.4f} {at - mean:11.4f}")
     two_spot_gap = max(gaps.values())
+
+    print(f"worst two-spot |error| at {WIDE_CORNER}, window off, over ratios 1/9 to 9, px")
+    print("separation    model transistors")
+    worst: dict[int, list[float]] = {}
+    for case, mean, model_at, drawn_at in separation_rows(results):
+        pair = worst.setdefault(case.separation, [0.0, 0.0])
+        pair[0] = max(pair[0], abs(model_at - mean))
+        pair[1] = max(pair[1], abs(drawn_at - mean))
+    for separation, (model_worst, drawn_worst) in sorted(worst.items()):
+        print(f"{separation:>10} {model_worst:8.4f} {drawn_worst:11.4f}")
 
     print("worst two-spot gap of the model from the transistors, px")
     print("separation      gap")
@@ -574,7 +624,10 @@ def plan_jobs(corners: list[Corner], work: Path) -> dict:
         folder.mkdir(parents=True, exist_ok=True)
     typical_folder = folders[TRANSISTOR_CORNER]
 
+    wide = next(corner for corner in corners if corner.name == WIDE_CORNER)
     jobs = {}
+    for ratio in WIDE_RATIOS:
+        jobs[("two_spot", "wide", ratio)] = (transistor_two_spot, wide, folders[WIDE_CORNER], ratio, WIDE_SEPARATIONS)
     for ratio in TRANSISTOR_RATIOS:
         jobs[("two_spot", "transistors", ratio)] = (transistor_two_spot, typical, typical_folder, ratio)
     for corner in corners:
@@ -608,12 +661,17 @@ def main(argv: list[str] | None = None) -> int:
         if shutil.which("ngspice") is None:
             raise RecordError("ngspice is not on PATH")
         typical = next(corner for corner in corners if corner.name == TRANSISTOR_CORNER)
+        wide = next((corner for corner in corners if corner.name == WIDE_CORNER), None)
+        if wide is None:
+            raise RecordError(f"{args.run} has no {WIDE_CORNER} folder, the two-spot record at every separation "
+                              "needs it")
         netlist = netlist_kind(typical.netlist.read_text(errors="replace"))
+        wide_netlist = netlist_kind(wide.netlist.read_text(errors="replace"))
         date = run_date(corners)
         names = [corner.name for corner in corners]
         results = run_jobs(plan_jobs(corners, args.work))
         source = f"Generated by {command} from the model bench run of {date} at {', '.join(names)}"
-        sizes = write_records(args.out, results, names, netlist, source)
+        sizes = write_records(args.out, results, names, netlist, source, wide_netlist)
     except (RecordError, BenchError, FitError, ValueError, OSError) as error:
         print(f"model_records: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,4 @@
-.subckt centroid ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 vb_first vb_last vc trim0 trim1 trim2 trim3 trim4 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 ibias vdd vss
+.subckt centroid ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 vb_first vb_last vc out oe trim0 trim1 trim2 trim3 trim4 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 ibias vdd vss
 
 * PHOTODIODE NODES
 * Each pin is held near 1 V through 1 Mohm, so its tail carries 1 mV per nA of light.
@@ -43,8 +43,11 @@ rvdd vdd vss 1meg
 xcore tail1 tail2 tail3 tail4 tail5 tail6 tail7 tail8 tail9 tail10 tail11 tail12 tail13 tail14 tail15 tail16 vb_first vb_last vc ndiode vss core
 xdac ndiode vc trim0 trim1 trim2 trim3 trim4 vss trim_dac
 
+* OUTPUT BUFFER
+xbuf vc out oe pbuf vdd vss buffer
+
 * BIAS
 * Last, so that its one device takes the mismatch draw after the summer's and the DAC's.
-xbias ibias ref ref ref vdd vss bias
+xbias ibias ref ref ref pbuf vdd vss bias
 
 .ends centroid

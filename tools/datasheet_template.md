@@ -10,9 +10,10 @@ for the tracking sensor beside whose pixel array it sits. Each photocurrent ente
 active-input current mirror whose copy, four times the photocurrent, feeds the tail of a PMOS
 pair. One gate of each pair sits on a tap of a resistor ladder between vb_first (pixel 1) and
 vb_last (pixel 16) and the other on vC, and an NMOS summer closes the loop on vC. A 5-bit
-current DAC at vC trims the offset on the production tester. A window register lets the
-microcontroller shut every pixel outside a window, so that a stray spot there no longer moves
-the reading.
+current DAC at vC trims the offset on the production tester. A unity-gain buffer copies vC to
+out, which several channels can share as one line into the microcontroller's ADC. A window
+register lets the microcontroller shut every pixel outside a window, so that a stray spot there
+no longer moves the reading.
 
 ## Ports
 
@@ -21,6 +22,8 @@ the reading.
 | ph1 … ph16 | input | photodiode cathodes; each photodiode sinks 1 nA to 100 nA from its pin, an unlit pixel none |
 | vb_first, vb_last | input | ladder ends, 0.250 V at pixel 1 and 0.475 V at pixel 16 |
 | vc | output | centroid voltage, 1 + 15·(vC − vb_first)/(vb_last − vb_first) pixels; capacitive load only (1 pF nominal), at most 10 pA of DC load |
+| out | tri-state output | buffered vC for the ADC, driven while oe is high and left to the line while oe is low |
+| oe | input | output enable, high drives out |
 | trim0 … trim4 | input | static trim code, offset binary, code 16 gives no correction; a higher code lowers vC by about 0.05 px a step |
 | en1 … en16 | input | pixel enables, high counts the pixel; driven by the window register, or tied high |
 | ibias | input | 1 uA into the pin |
@@ -38,6 +41,9 @@ the reading.
 | vb_last | | 0.475 | | V |
 | Capacitance on vc | | 1 | | pF |
 | DC load on vc | | | 10 | pA |
+| Capacitance on the out line | | 10 | | pF |
+| ADC sampling capacitor, through 1 kohm | | 5 | | pF |
+| Sample time | 2 | | | us |
 
 ## Specification
 
@@ -45,26 +51,61 @@ The table is signoff's own. Trim rows use {samples} fixed-seed mismatch samples.
 
 {table}
 {unmet}
-## Output load
+## Readout
 
-vc is a high-impedance node. Its output resistance under one 1 nA spot is {resistance}
-(vc_load bench). A tester or an ADC must therefore read vC through a buffer whose input draws
-at most 10 pA. That load moves a 1 nA spot by {load_shift} at worst, within the 0.05 px of the
-vc_load_shift row.
+The channel's buffer is a PMOS-input follower from vC to out. While oe is high an NMOS pass
+device connects it to out. While oe is low the line is left to another channel, and the
+follower's loop stays closed on its own internal node, so it is settled when its turn comes.
+The channels of a sensor therefore share one line into one ADC input, and the microcontroller
+reads a channel as follows.
+
+- Drive oe of the channel that holds the line low, and oe of the next channel high. Two channels must never be enabled at once.
+- Wait 2 us for the line to settle to the new channel.
+- Sample out for 2 us. The ADC connects its 5 pF sampling capacitor through 1 kohm, and the capacitor may hold anything from 0 V to vdd from its last conversion.
+- Keep oe high while further samples of the same channel are taken.
+
+The readout_sample bench runs ten conversions at 100 kS/s on one channel, with the sampling
+capacitor precharged to 0 V and to vdd in turn, and compares every sample with the line before
+the first. The readout_switch bench hands one line between two channels in both directions and
+reads the line and both vC nodes 2 us after each edge of oe. Noise is integrated from 1 Hz to
+1 MHz with a spot on pixels 8 and 9 at 10 nA each, and supply rejection is the transfer from
+vdd to out under uniform 10 nA light.
+
+| Figure | Unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Ten conversions, worst sample against the line before the first | px | {row.readout_sample:.4f} |
+| Shortest sample that holds 0.05 px | us | {row.readout_sample_time:.2f} |
+| Two channels on one line, worst error 2 us after oe moves | px | {row.readout_switch:.4f} |
+| Noise at out, 1 Hz to 1 MHz, rms | px | {row.output_noise:.4f} |
+| Supply to out at 1 kHz | px/V | {row.output_psrr_1k:.3f} |
+| Supply to out at 100 kHz | px/V | {row.output_psrr_100k:.2f} |
+
+![Readout](plots/datasheet_readout.png)
+
+*Left, out and the sampling capacitor through the ten conversions at tt with the spot on pixel
+3 (readout_sample bench). Right, the position read from the shared line as oe hands it between
+two channels at tt with 10 nA spots on pixels 3 and 14, and oe of one channel dotted
+(readout_switch bench).*
+
+vc stays a pin for test. It is a high-impedance node whose output resistance under one 1 nA
+spot is {resistance} (vc_load bench), so anything on it must draw at most 10 pA. That load
+moves a 1 nA spot by {load_shift} at worst, within the 0.05 px of the vc_load_shift row.
 
 ## Trim
 
 The offset is trimmed once on the production tester at 1.8 V and 27 C, and the code is held on
 trim4 (MSB) to trim0 from then on. The search runs as follows.
 
-- Light every pixel with a uniform 10 nA, under which an ideal channel reads 8.5 px. The offset is the position minus 8.5 px.
+- Light every pixel with a uniform 10 nA, under which an ideal channel reads 8.5 px. The offset is the position read at out minus 8.5 px.
 - Starting from code 0, try each bit from trim4 down to trim0 and keep it set when the offset is still positive with it.
 - Measure the codes on either side of the result and of the best code measured so far.
 - Keep the code with the smallest residual of all those measured, the lower code on a tie.
 
-A higher code lowers vC by about 0.05 px a step, and code 16 gives no correction. `make trim
-SEED=N` is the reference for the tester program. It writes the code and the residual of
-mismatch sample N to `build/trim/seedN/trim.txt`.
+The code is searched at out, so it takes back the buffer's offset along with that of vC (the
+untrimmed_offset and untrimmed_offset_vc rows). A higher code lowers vC by about 0.05 px a
+step, and code 16 gives no correction. `make trim SEED=N` is the reference for the tester
+program. It writes the code and the residual of mismatch sample N to
+`build/trim/seedN/trim.txt`.
 
 The trim nulls the mean offset of all sixteen pairs, while a spot sees only the two to four
 pairs under it. With the code held, uniform light reads {held} from the centre on every sample
@@ -108,7 +149,12 @@ The routed register meets its timing with no negative slack at the slow corner (
 | sdo valid before the rising edge of sclk | 10 | | ns |
 | Load on sdo | | 20 | fF |
 
-{window_figures}
+| Figure | Unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Stray spot outside the window, worst distance from the tracked spot alone | px | {row.window_rejection:.4f} |
+| Settling after the frame's ninth bit, to 0.1 px | us | {row.window_rejection_settle:.1f} |
+| Shut pixel under 100 nA, shift of a lone 1 nA spot | px | {row.disabled_pixel_leak:.4f} |
+| Pixel enabled under 100 nA, settling to 0.1 px | us | {row.enable_return:.1f} |
 
 The register's testbench, its reset test and its routed flow hold their own rows in the
 specification table, at no corner. On the model, a 90 nA stray spot at any pixel outside a
@@ -137,12 +183,19 @@ position's distance from the lit pixel (scan bench).*
 
 *Worst distance of the read position from the intensity-weighted mean of two spots, against the
 ratio of their photocurrents (left) and their separation (right), taken over the other
-parameters. Lines are the model, points the transistors.*
+parameters. Lines are the model, points the transistors (at tt for chosen separations, at
+ss_cold for every separation).*
 
 With the window off, two spots far apart are weighted toward the nearer one, because each pair
 is linear for about 8 px either side of its tap. The stretch row two_spot_wide (pixels 2 and
 15) reads {wide}, and the model's worst error over separations of 1 to 15 px and ratios 1/9 to
-9 is {model_wide}. The window mode is the answer for a stray spot.
+9 is {model_wide}. At ss_cold, the two_spot row's worst corner, the table sets the model beside
+the transistors at every separation, each the worst over ratios 1/9 to 9 with the pair centred
+on the array.
+
+{separations}
+
+The window mode is the answer for a stray spot.
 
 ### Bandwidth
 
@@ -162,7 +215,16 @@ beside a steady 10 nA spot on pixel 4. Settling is counted from the middle of th
 last time the position is more than 0.1 px from its final value, and the excursion is the
 largest distance by which the position leaves the span between its start and its end.
 
-{steps_table}
+| Figure | Unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Dark to 10 nA, settling to 0.1 px | us | {large_step.settle_10n_us:.1f} |
+| Dark to 10 nA, largest excursion | px | {large_step.excursion_10n_px:.3f} |
+| Dark to 1 nA, settling to 0.1 px | us | {large_step.settle_1n_us:.1f} |
+| Dark to 1 nA, largest excursion | px | {large_step.excursion_1n_px:.3f} |
+| Spot hop, settling to 0.1 px | us | {spot_hop.settle_us:.1f} |
+| Spot hop, largest excursion | px | {spot_hop.excursion_px:.3f} |
+| Pixel enabled under 100 nA, settling to 0.1 px | us | {enable_step.settle_us:.1f} |
+| Pixel enabled under 100 nA, largest excursion | px | {enable_step.excursion_px:.3f} |
 
 ![Large signal](plots/datasheet_large_signal.png)
 
@@ -174,12 +236,27 @@ largest distance by which the position leaves the span between its start and its
 model`). Each pixel's current passes a TIA pole that follows the current, is copied with the
 fitted ratio, and counts only while its enable is high. Each pair's split is a fitted function
 of vC minus its tap and of its tail current, the summer adds a fitted ratio and offset, the DAC
-adds (code - 16) units, and vC integrates the net current on its capacitance. The model bench
-fits the parameters at each corner from the blocks (the core through its ports, the TIA with
-its bias, the DAC), then runs the specification's two-spot case on the compiled model and on
-the transistors.
+adds (code - 16) units, and vC integrates the net current on its capacitance. The buffer is a
+follower from vC with a fitted second-order transfer, output resistance, pole and slew rate,
+and its pass switch follows oe. The model bench fits the parameters at each corner from the blocks (the
+core through its ports, the TIA with its bias, the DAC, the buffer with its bias branch), then
+runs the specification's two-spot case on the compiled model and on the transistors. The
+buffer's pole and slew rate are those with the line's 10 pF on out.
 
-{model_table}
+| Figure | Unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Largest gap between the model's and the transistors' two-spot errors | px | {model.gap_px:.4f} |
+| Model's worst two-spot error, ratios 1/9 to 9 | px | {model.model_worst_two_spot_px:.3f} |
+| Copy ratio at 10 nA |  | {model.copy_ratio:.4f} |
+| TIA pole at 10 nA | kHz | {model.tia_pole_10n_khz:.0f} |
+| Pair slope at the tap, 40 nA tail | 1/V | {model.pair_slope_per_v:.3f} |
+| Summer ratio at 40 nA, mid-ladder |  | {model.summer_ratio:.4f} |
+| Capacitance at vc of the core, the DAC and the buffer | fF | {model.c_vc_ff:.0f} |
+| Buffer offset at mid-ladder | mV | {model.buffer_offset_mv:.2f} |
+| Buffer gain |  | {model.buffer_gain:.4f} |
+| Buffer output resistance at out | kohm | {model.buffer_r_out_kohm:.2f} |
+| Buffer pole | MHz | {model.buffer_pole_mhz:.2f} |
+| Buffer slew rate | V/us | {model.buffer_slew_v_per_us:.2f} |
 
 ## Layout
 
