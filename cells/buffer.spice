@@ -62,6 +62,6 @@ xm8 oeb oe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.172 as=0.172 pd=1.
 xm9 oeb oe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.172 as=0.172 pd=1.66 ps=1.66
 xm10 pass oeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.172 as=0.172 pd=1.66 ps=1.66
 xm11 pass oeb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.172 as=0.172 pd=1.66 ps=1.66
-xm12 drv pass out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.172 as=0.172 pd=1.66 ps=1.66  $ about 2 kohm at 0.4 V, under the loop's own output resistance
+xm12 drv pass out vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.344 as=0.344 pd=2.5 ps=2.5  $ about 1 kohm at 0.4 V; at 0.42 a sample of the line near 0.42 V after a kick from vdd needed 1.005 us at ss_cold
 
 .ends buffer

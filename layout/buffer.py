@@ -18,7 +18,8 @@ W_TAIL = 4.0        # M0, M14 and every M7 finger
 L_TAIL = 2.0
 TAIL_FINGERS = 32
 TAIL_ROWS = 2
-W_LOGIC = 0.42      # M8 to M12
+W_LOGIC = 0.42      # M8 to M11
+W_PASS = 0.84       # M12
 L_LOGIC = 0.15
 
 # PAIR AND MIRROR ORDER
@@ -274,7 +275,7 @@ for y in (LOGIC_N_STRAP, LOGIC_P_STRAP):
     column(top, oeb_x, y, OEB_Y)
 
 pass_x0 = oeb_x + 1.0
-pass_x1, switch = mos(top, pass_x0, W_LOGIC, L_LOGIC, [DRV_LOW_Y, OUT_Y], [LOGIC_N_STRAP],
+pass_x1, switch = mos(top, pass_x0, W_PASS, L_LOGIC, [DRV_LOW_Y, OUT_Y], [LOGIC_N_STRAP],
                       LOGIC_N_Y)
 pass_gate_x = snap(pass_x1 + 0.5)
 strap(top, gate_x(pass_x0, L_LOGIC, 0), pass_gate_x + 0.25, LOGIC_N_STRAP)
@@ -283,8 +284,8 @@ column(top, pass_gate_x, LOGIC_N_STRAP, PASS_Y)
 
 box(top, NSDM, logic_x0 - 0.125, LOGIC_N_Y - W_LOGIC / 2 - 0.125, logic_x1 + 0.125,
     LOGIC_N_Y + W_LOGIC / 2 + 0.125)
-box(top, NSDM, pass_x0 - 0.125, LOGIC_N_Y - W_LOGIC / 2 - 0.125, pass_x1 + 0.125,
-    LOGIC_N_Y + W_LOGIC / 2 + 0.125)
+box(top, NSDM, pass_x0 - 0.125, LOGIC_N_Y - W_PASS / 2 - 0.125, pass_x1 + 0.125,
+    LOGIC_N_Y + W_PASS / 2 + 0.125)
 box(top, PSDM, logic_x0 - 0.125, LOGIC_P_Y - W_LOGIC / 2 - 0.125, logic_x1 + 0.125,
     LOGIC_P_Y + W_LOGIC / 2 + 0.125)
 

@@ -8,13 +8,16 @@ a tap of a res_high_po ladder and the other on vC, and an NMOS mirror sums the b
 and closes the loop on vC. A 5-bit current DAC at vC, whose unit is a copy of the summed tail
 current, trims the offset on the production tester. A window register, written by the
 microcontroller over a serial port, can shut every pixel outside a window, so that a stray spot
-or a reflection there no longer moves the reading.
+or a reflection there no longer moves the reading. A unity-gain buffer drives the reading onto
+`out`, a line that several channels share into one ADC pin, each taking it while its `oe` is
+high.
 
 ```
  ph1..ph16 ──► tia[i] ──(4·iph)──► pair[i] ◄── ladder tap[i] ◄── vb_first … vb_last
    en[i] ───────┤                    │  ▲
-   ibias ─► bias ┘ vref, nbias, ncas │  └────────────── vc ──► output (1 pF)
-                                     ▼                   ▲
+   ibias ─► bias ┘ vref, nbias, ncas │  └────────────── vc ──► buffer ──► out (line, ADC)
+                 └─ pbuf ────────────┼───────────────────┼──────┘  ▲
+                                     ▼                   ▲         oe
                                  summer (NMOS) ──────────┤
                                      │ gate              │
                                      └──► trim_dac ◄─ trim[4:0]
@@ -140,19 +143,26 @@ or more, against the 79.5 to 83 degrees that `tia_loop` read at tt then.
 
 ## Ports
 
-| Port | Direction | Description |
-|---|---|---|
-| ph1 … ph16 | input | photodiode cathodes; each photodiode sinks 1 nA to 100 nA from its pin, an unlit pixel none |
-| vb_first, vb_last | input | ladder ends, 0.250 V at pixel 1 and 0.475 V at pixel 16 |
-| vc | output | centroid voltage, 1 + 15·(vC − vb_first)/(vb_last − vb_first) pixels; capacitive load only (1 pF nominal), at most 10 pA of DC load |
-| trim0 … trim4 | input | static trim code, offset binary, code 16 gives no correction; a higher code lowers vC by about 0.05 px a step |
-| en1 … en16 | input | pixel enables, high counts the pixel; from the window register's en outputs, or tied high |
-| ibias | input | 1 uA into the pin |
-| vdd, vss | supply | 1.71 V to 1.89 V |
+The LEF (`build/layout/centroid.lef`, written by Magic from the drawn macro) gives every pin
+the direction and use below.
 
-vc has an output resistance of tens of megohms under a dim spot (23.5 Mohm under one 1 nA spot
-at ff_hot, vc_load bench of the run above), so a tester or an ADC must read it through a buffer whose input
-draws at most 10 pA. That load moves a 1 nA spot by at most 0.05 px (`vc_load_shift`).
+| Port | LEF direction | LEF use | Description |
+|---|---|---|---|
+| ph1 … ph16 | INPUT | ANALOG | photodiode cathodes; each photodiode sinks 1 nA to 100 nA from its pin, an unlit pixel none |
+| vb_first, vb_last | INPUT | ANALOG | ladder ends, 0.250 V at pixel 1 and 0.475 V at pixel 16 |
+| ibias | INPUT | ANALOG | 1 uA into the pin |
+| trim0 … trim4 | INPUT | SIGNAL | static trim code, offset binary, code 16 gives no correction; a higher code lowers vC by about 0.05 px a step |
+| en1 … en16 | INPUT | SIGNAL | pixel enables, high counts the pixel; from the window register's en outputs, or tied high |
+| oe | INPUT | SIGNAL | output enable, high gives the line to this channel's buffer |
+| out | OUTPUT TRISTATE | ANALOG | buffered centroid voltage for the ADC; high impedance while oe is low |
+| vc | OUTPUT | ANALOG | centroid voltage, test pin; capacitive load only (1 pF nominal), at most 10 pA of DC load |
+| vdd | INOUT | POWER | 1.71 V to 1.89 V, a 2.4 um metal4 strap along the macro |
+| vss | INOUT | GROUND | 0 V, a 2.4 um metal4 strap along the macro |
+
+The position is 1 + 15·(V − vb_first)/(vb_last − vb_first) pixels, read at out. vc has an
+output resistance of tens of megohms under a dim spot (23.5 Mohm under one 1 nA spot at ff_hot,
+`vc_load`), so it is a test pin: any load on it must draw at most 10 pA, which moves a 1 nA spot
+by at most 0.05 px (`vc_load_shift`).
 
 ## Operation
 
@@ -253,6 +263,32 @@ OpenSTA on the routed design, with one typical set of parasitics at both corners
 | setup and hold slack, fast corner | 3.297 and 0.258 ns |
 | routed DRC violations | 0 |
 
+## Readout
+
+Each channel drives its reading onto `out` through its own buffer (`cells/buffer.spice`), so a
+microcontroller's ADC can sample it, and the channels of a sensor share one line and one ADC
+pin. The buffer is a five-transistor follower on a 32 uA tail, biased by one more branch of the
+bias block (pbuf, 1 uA). Its input pair is eight low-Vt PMOS fingers a side in weak inversion,
+each finger an instance of its own, because the kit draws one mismatch value an instance
+whatever its m. The standard PMOS would need 1.1 to 1.2 V of VSG and leave the tail no headroom
+at 1.71 V (`doc/failures/buffer-input-pair-headroom.md`). The pair sits in a well of its own,
+held at the level of cs by a follower of vC (M13). With the well on vdd the pair put 350 fF on
+vC and cost 14 % of the bandwidth, and with the well on cs every sampling kick that lifted cs
+coupled onto vC (`doc/failures/buffer-input-capacitance.md`). The buffer puts about 14 fF on vC
+at ff_hot (scratch AC run of the buffer alone).
+
+The feedback is taken from the buffer's internal node drv, which the pair's output always
+drives, and a least-size NMOS pass device under oe connects drv to the line. A buffer whose oe
+is low keeps following its own vC, so its input pair returns no charge to vC when its turn
+comes (design review of the window mode and readout, finding 25). The line stays below 0.9 V
+even when the sampling capacitor comes back from vdd, so the NMOS alone passes it.
+
+The microcontroller reads a channel by driving the other channel's oe low and this one's high,
+waiting 2 us, and sampling out for 2 us with its 5 pF capacitor through 1 kohm. Two channels
+must never be enabled at once.
+
+READOUT_FIGURES
+
 ## Model
 
 `model/icentra.va` is a Verilog-A model of the whole channel that OpenVAF compiles. Each pixel's
@@ -297,10 +333,13 @@ model bench of the CI run above, with transistor points at tt on the drawn block
 
 Every block is drawn by its own gdstk script in `layout/`, and the scripts share one MOS
 drawing function (`layout/mos.py`). `layout/centroid.py` places the drawn blocks into one macro
-of 733 um by 69 um (`doc/plots/channel_layout.png`, made by `make layout_plot`), and Magic
-writes its LEF abstract (`build/layout/centroid.lef`). Every pin is labelled on metal at the
-macro's edge: ph1 to ph16 and en1 to en16 on metal3 at the top, trim0 to trim4, vb_first, vb_last and ibias on
-metal3 at the bottom, and vc, vdd and vss on metal2 at the left.
+of 798.8 um by 75.4 um (`doc/plots/channel_layout.png`, made by `make layout_plot`), and Magic
+writes its LEF abstract (`build/layout/centroid.lef`), with each pin's direction and use set in
+`layout/lef.tcl`. Every signal pin is labelled on metal at the macro's edge: ph1 to ph16 and en1
+to en16 on metal3 at the top, trim0 to trim4, vb_first, vb_last, ibias, out and oe on metal3 at
+the bottom, and vc on metal2 at the left. vdd and vss are 2.4 um metal4 straps along the whole
+macro over the TIA row's rails, tied by via stacks to every TIA's rails, the bias, the buffer's
+supply lines and the DAC's vss rail.
 
 - The core is one row. The pairs sit in pixel order at a pitch of 33.16 um, each in its own
   n-well tied to its tail. Each input is two 10 um fingers in an ABBA pattern, flanked by the
@@ -322,6 +361,10 @@ metal3 at the bottom, and vc, vdd and vss on metal2 at the left.
   ph. The cell is 29.4 um tall.
 - The bias sits at the end of the TIA row with its vref, ncas and nbias tracks in line with the
   rails. Each diode stands beside its copies, and the vref stack is drawn common-centroid.
+- The output buffer sits between the bias and the DAC, with the core's ndiode and vc buses
+  crossing it on metal4. Its input pair is eight fingers a side in an ABBAABBA row with a dummy
+  at each end, in a well of its own beside the well follower M13. The mirror is interleaved
+  below it, and the 32 tail fingers stand in two rows of sixteen in the vdd well.
 - The DAC sits right of the summer on the core's ndiode and vc buses. Its 47 units and their
   dummy ring form a 9 by 9 array, every bit and the sixteen diode-side units placed
   symmetrically about the centre unit, with the five switches below.
