@@ -29,29 +29,28 @@ high.
 All figures are from the clean-clone CI run of this landing (`bash .ci/run` with an empty HOME,
 Mon Dec 21 2026, exit 0), which runs `signoff run` on every configuration in `signoff/`, at the
 corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C) and ff_hot (ff, 1.89 V, 70 C). Every block
-(bias, the sixteen TIAs, the core and the DAC) is simulated from its drawn layout, extracted by
-Magic with capacitance, and the top level's own wire loads come from the extraction of the whole
-drawn channel. Trim rows use 20 fixed-seed mismatch samples. All six configurations end SIGNOFF
-PASS. The run took 22 min 4 s on 8 cores (`make test` 1,320 s), of which the channel's rows took
-987 s and its three planted faults 56 s. The table is signoff's own `spec/table.md` of
-`signoff/icentra.toml` from that run. The window register's rows are at no corner and stand at
-tt. `doc/datasheet.md` and `doc/records` were written in the same clean clone from that run's
-folder (`make records`, then `make datasheet`).
+(bias, the sixteen TIAs, the core, the DAC and the output buffer) is simulated from its drawn
+layout, extracted by Magic with capacitance, and the top level's own wire loads come from the
+extraction of the whole drawn channel. Trim rows use 20 fixed-seed mismatch samples. All seven
+configurations end SIGNOFF PASS. The run took 25 min 54 s on 8 cores (`make test` 1,550 s). The
+table is signoff's own `spec/table.md` of `signoff/icentra.toml` from that run. The window
+register's rows are at no corner and stand at tt. `doc/datasheet.md` and `doc/records` were
+written in the same clean clone from that run's folder (`make records`, then `make datasheet`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | TIA loop phase margin, photocurrent 1 nA to 100 nA | at least 45 | 81.319 | deg | ss_cold iph=1n | 81.319 | 86.701 | met |
-| Centroid loop phase margin at vC, uniform light 1 nA to 100 nA a pixel | at least 45 | 73.178 | deg | ff_hot iph=100n | 73.178 | 88.247 | met |
-| One spot at 10 nA stepped across all sixteen pixels, worst deviation from the best-fit line, typical | at most 0.3 | 0.009546 | px | tt | 0.009546 | 0.009546 | met |
-| One spot at 10 nA stepped across all sixteen pixels, worst deviation from the best-fit line | at most 0.3 | 0.011877 | px | ff_hot | 0.008119 | 0.011877 | met |
-| Spot straddling two adjacent pixels at 10 nA each, worst deviation from the best-fit line, extracted core | at most 0.3 | 0.007083 | px | ff_hot | 0.004968 | 0.007083 | met |
+| Centroid loop phase margin at vC, uniform light 1 nA to 100 nA a pixel | at least 45 | 68.014 | deg | ff_hot iph=100n | 68.014 | 88.114 | met |
+| One spot at 10 nA stepped across all sixteen pixels, worst deviation from the best-fit line, typical | at most 0.3 | 0.009553 | px | tt | 0.009553 | 0.009553 | met |
+| One spot at 10 nA stepped across all sixteen pixels, worst deviation from the best-fit line | at most 0.3 | 0.011887 | px | ff_hot | 0.008119 | 0.011887 | met |
+| Spot straddling two adjacent pixels at 10 nA each, worst deviation from the best-fit line, extracted core | at most 0.3 | 0.007083 | px | ff_hot | 0.004966 | 0.007083 | met |
 | 70 nA on pixel 4, 10 to 90 nA on pixel 12, worst distance from the intensity-weighted mean | at most 0.5 | 0.14987 | px | ss_cold | 0.081689 | 0.14987 | met |
-| Offset after trim under uniform 10 nA light | at least -0.06, at most 0.06 | 0.033773 | px | tt sample 14 | -0.023791 | 0.033773 | met |
-| Offset with the trim code held, uniform 1, 10 and 100 nA light | at least -0.3, at most 0.3 | -0.18412 | px | ff_hot sample 12 | -0.18412 | 0.096289 | met |
-| Untrimmed offset under uniform 10 nA light, mean plus and minus three sigma | at least -0.5, at most 0.5 | 0.35533 | px | tt, 3sigma of 20 samples | -0.20511 | 0.35533 | met (stretch) |
-| -3 dB bandwidth, pixels 5 and 12 at 11.6 nA with 3.1 nA in antiphase | at least 20 | 54.126 | kHz | ff_hot | 54.126 | 55.468 | met |
-| -3 dB bandwidth, stretch | at least 50 | 54.126 | kHz | ff_hot | 54.126 | 55.468 | met (stretch) |
-| Supply current with every pixel at 10 nA, photocurrent and ladder current excluded | at most 80 | 38.527 | uA | tt | 38.527 | 38.527 | met |
+| Offset after trim under uniform 10 nA light | at least -0.06, at most 0.06 | 0.022099 | px | tt sample 7 | -0.020787 | 0.022099 | met |
+| Offset with the trim code held, uniform 1, 10 and 100 nA light | at least -0.3, at most 0.3 | -0.18488 | px | ff_hot sample 5 | -0.18488 | 0.12798 | met |
+| Untrimmed offset under uniform 10 nA light, mean plus and minus three sigma | at least -0.5, at most 0.5 | 0.3425 | px | tt, 3sigma of 20 samples | -0.12416 | 0.3425 | met (stretch) |
+| -3 dB bandwidth, pixels 5 and 12 at 11.6 nA with 3.1 nA in antiphase | at least 20 | 53.442 | kHz | ff_hot | 53.442 | 54.847 | met |
+| -3 dB bandwidth, stretch | at least 50 | 53.442 | kHz | ff_hot | 53.442 | 54.847 | met (stretch) |
+| Supply current with every pixel at 10 nA, photocurrent and ladder current excluded | at most 80 | 72.341 | uA | tt | 72.341 | 72.341 | met |
 | Largest gap between the model's and the transistors' two-spot error curves | at most 0.1 | 0.012467 | px | ss_cold | 0.005467 | 0.012467 | met |
 | Window register against its reference model, every window, the off state, cut and refused frames | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown or floating outputs of the window register after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -60,21 +59,28 @@ folder (`make records`, then `make datasheet`).
 | Routed window register, setup slack at the fast corner (ff, 1.95 V, -40 C) | at least 0 | 3.297 | ns | tt | 3.297 | 3.297 | met |
 | Routed window register, hold slack at the fast corner | at least 0 | 0.258 | ns | tt | 0.258 | 0.258 | met |
 | Routed window register, violations left by the detailed router | at most 0 | 0 |  | tt | 0 | 0 | met |
-| 50 nA on pixel 8 with a 90 nA stray spot on pixel 15, then on pixel 1, window on pixels 5 to 11, worst distance from pixel 8's reading alone | at most 0.05 | 0.02354 | px | ff_hot | 0.0010667 | 0.02354 | met |
-| Settling to 0.1 px of the final reading after the window is written, from the frame's ninth bit, recorded without a bound | no limit | 4.5194 | us | tt | 3.7978 | 5.1428 | measured (stretch) |
-| Shift of a lone 1 nA spot when a shut pixel far from it is lit at 100 nA | at most 0.02 | 0.0073133 | px | ff_hot | 0.0023933 | 0.0073133 | met |
-| Settling to 0.1 px after pixel 12 under 100 nA is enabled beside a steady 10 nA spot on pixel 4 | no limit | 3.8339 | us | tt | 3.7553 | 4.0242 | measured (stretch) |
-| Settling to 0.1 px after pixel 12 steps from dark to 10 nA beside a steady 10 nA spot on pixel 4, recorded without a bound | no limit | 17.169 | us | tt | 15.443 | 19.312 | measured (stretch) |
-| Largest excursion in the same 10 nA step, recorded without a bound | no limit | 0.17564 | px | tt | 0.13196 | 0.24411 | measured (stretch) |
-| Settling to 0.1 px after pixel 12 steps from dark to 1 nA beside a steady 1 nA spot on pixel 4, recorded without a bound | no limit | 79.499 | us | tt | 77.541 | 131.24 | measured (stretch) |
-| Largest excursion in the same 1 nA step, recorded without a bound | no limit | 0.066451 | px | tt | 0.039472 | 0.11625 | measured (stretch) |
-| Settling to 0.1 px after a 10 nA spot moves from pixel 8 to pixel 9 with a 1 us edge, recorded without a bound | no limit | 9.8792 | us | tt | 9.8792 | 19.884 | measured (stretch) |
-| Largest excursion in the same spot hop, recorded without a bound | no limit | 0.74248 | px | tt | 0.57498 | 0.9422 | measured (stretch) |
+| 50 nA on pixel 8 with a 90 nA stray spot on pixel 15, then on pixel 1, window on pixels 5 to 11, worst distance from pixel 8's reading alone | at most 0.05 | 0.023673 | px | ff_hot | 0.0013 | 0.023673 | met |
+| Settling to 0.1 px of the final reading after the window is written, from the frame's ninth bit, recorded without a bound | no limit | 4.5554 | us | tt | 3.2868 | 5.1869 | measured (stretch) |
+| Shift of a lone 1 nA spot when a shut pixel far from it is lit at 100 nA | at most 0.02 | 0.0073533 | px | ff_hot | 0.0024067 | 0.0073533 | met |
+| Settling to 0.1 px after pixel 12 under 100 nA is enabled beside a steady 10 nA spot on pixel 4 | no limit | 3.9016 | us | tt | 3.8043 | 4.0791 | measured (stretch) |
+| Settling to 0.1 px after pixel 12 steps from dark to 10 nA beside a steady 10 nA spot on pixel 4, recorded without a bound | no limit | 17.263 | us | tt | 15.469 | 19.467 | measured (stretch) |
+| Largest excursion in the same 10 nA step, recorded without a bound | no limit | 0.17136 | px | tt | 0.12762 | 0.23731 | measured (stretch) |
+| Settling to 0.1 px after pixel 12 steps from dark to 1 nA beside a steady 1 nA spot on pixel 4, recorded without a bound | no limit | 80.854 | us | tt | 78.896 | 129.99 | measured (stretch) |
+| Largest excursion in the same 1 nA step, recorded without a bound | no limit | 0.062507 | px | tt | 0.036374 | 0.10968 | measured (stretch) |
+| Settling to 0.1 px after a 10 nA spot moves from pixel 8 to pixel 9 with a 1 us edge, recorded without a bound | no limit | 10.013 | us | tt | 10.013 | 19.889 | measured (stretch) |
+| Largest excursion in the same spot hop, recorded without a bound | no limit | 0.73139 | px | tt | 0.56648 | 0.92553 | measured (stretch) |
+| Noise at out, 1 Hz to 1 MHz, spot on pixels 8 and 9 at 10 nA each, rms, recorded without a bound | no limit | 0.0085839 | px | tt | 0.0082855 | 0.0090714 | measured (stretch) |
+| Transfer from vdd to out at 1 kHz under uniform 10 nA light, recorded without a bound | no limit | 0.0064301 | px/V | tt | 0.0064301 | 0.0084817 | measured (stretch) |
+| Transfer from vdd to out at 100 kHz under uniform 10 nA light, recorded without a bound | no limit | 0.46492 | px/V | tt | 0.46492 | 0.49726 | measured (stretch) |
+| Ten conversions at 100 kS/s with a 2 us sample, capacitor precharged to 0 V and vdd in turn, 10 nA on pixel 3 and on pixel 12, worst sample against the line before the first | at most 0.05 | 0.020086 | px | ff_hot | 0.011303 | 0.020086 | met |
+| Shortest sample that holds the same 0.05 px, read from the traces of the 2 us run, recorded without a bound | no limit | 0.57719 | us | tt | 0.57719 | 0.61233 | measured (stretch) |
+| Two channels on one line, spots on pixels 3 and 14 at 10 nA and at 1 nA, line and vC 2 us after oe moves either way, worst distance from the undisturbed readings | at most 0.05 | 0.006157 | px | ff_hot | 0.004288 | 0.006157 | met |
 | One 1 nA spot stepped across all sixteen pixels, worst distance from the lit pixel, no fit, untrimmed | at most 0.5 | 0.3348 | px | ff_hot | 0.22933 | 0.3348 | met |
-| Shift of vC under one 1 nA spot when vc sinks the largest allowed DC load of 10 pA | at most 0.05 | 0.015482 | px | ff_hot | 0.014506 | 0.015482 | met |
-| -3 dB bandwidth, pixels 5 and 12 at 2.2 nA with 2.0 nA in antiphase | at least 8.6 | 11.28 | kHz | ff_hot iac=2.0n idc=2.2n | 11.28 | 12.101 | met |
+| Shift of vC under one 1 nA spot when vc sinks the largest allowed DC load of 10 pA | at most 0.05 | 0.015481 | px | ff_hot | 0.014506 | 0.015481 | met |
+| -3 dB bandwidth, pixels 5 and 12 at 2.2 nA with 2.0 nA in antiphase | at least 8.6 | 11.107 | kHz | ff_hot iac=2.0n idc=2.2n | 11.107 | 11.939 | met |
 | 70 nA on pixel 2, 10 to 90 nA on pixel 15, worst distance from the intensity-weighted mean | at most 0.5 | 0.37089 | px | ff_hot | 0.29909 | 0.37089 | met (stretch) |
-| Offset of a spot on pixels 8 and 9 at 10 nA each with the trim code held, mean plus and minus three sigma | at least -0.3, at most 0.3 | -0.39254 | px | ff_hot, 3sigma of 20 samples | -0.39254 | 0.34247 | missed (stretch) |
+| Offset of a spot on pixels 8 and 9 at 10 nA each with the trim code held, mean plus and minus three sigma | at least -0.3, at most 0.3 | -0.47509 | px | ff_hot, 3sigma of 20 samples | -0.47509 | 0.40602 | missed (stretch) |
+| Untrimmed offset at vc under uniform 10 nA light, mean plus and minus three sigma, recorded without a bound | no limit | -0.091221 | px | tt, 3sigma of 20 samples | -0.091221 | 0.26487 | measured (stretch) |
 | Copy ratio fitted from the TIA cell at 10 nA, within 5 % of the drawn 4 | at least 3.8, at most 4.2 | 4.0055 |  | ss_cold | 4.0019 | 4.0055 | met |
 | Summer ratio fitted through the core's ports at 40 nA, mid-ladder, within 5 % of the drawn 1 | at least 0.95, at most 1.05 | 0.98702 |  | ss_cold | 0.98702 | 0.99948 | met |
 | Model's worst two-spot error, separations 1 to 8 px, ratios 1/9 to 9, brighter spot at 90 nA | at most 0.5 | 0.22413 | px | ss_cold | 0.18873 | 0.22413 | met |
@@ -84,37 +90,38 @@ The whole drawn channel, from `signoff run signoff/channel.toml` in the same run
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
-| LVS, Magic extraction and netgen, against every cell file | 464 devices and 43 ports match |
+| LVS, Magic extraction and netgen, against every cell file | 500 devices and 45 ports match |
 | LEF abstract written by Magic | signoff's lef check passed (size, every pin on its own net's metal, all metal under a pin or an obstruction) |
-| One 10 nA spot across the sixteen pixels on the whole extraction (`channel_function`) | 0.011891 px worst at ff_hot (limit 0.3) |
-| Macro | 733 um by 69 um in the LEF, 50,712 um2 of drawn area |
-| Extracted wiring capacitance | 3,225 fF |
+| One 10 nA spot across the sixteen pixels on the whole extraction (`channel_function`) | 0.011928 px worst at ff_hot (limit 0.3) |
+| Macro | 798.8 um by 75.4 um in the LEF, 60,213 um2 of drawn area |
+| Extracted wiring capacitance | 3,800 fF |
 
-The channel draws 38.5 uA from vdd at tt with every pixel at 10 nA, photocurrent and
-ladder current excluded, of which 0.6 uA is the dark clamps' leakers. The 1 uA bias current
-comes from the bench and is not counted.
+The channel draws 72.3 uA from vdd at tt with every pixel at 10 nA, photocurrent and ladder
+current excluded. The output buffer takes 34 uA of it (its 32 uA tail, the 1 uA well follower
+and its 1 uA bias branch), because a sampling capacitor that comes back from vdd brings 7.2 pC
+that must leave the line within the sample. The 1 uA bias current comes from the bench and is
+not counted.
 
-The bandwidth stretch of 50 kHz is met at every corner (54.1 kHz at ff_hot), but the aim of
-60 kHz at ff_hot is missed. Drawing the core had cost 10 kHz, and the DAC's wiring on ndiode costs
-4 kHz more, because the summer's diode pole sits near the vC pole at ff_hot
-(`doc/failures/bandwidth-aim-with-every-block-drawn.md`). The pixel enable left it where it was
-(69.1 kHz at ff_hot on the schematics with and without the steering pair, the two within
-0.02 kHz, from scratch `signoff sim` runs of the bandwidth bench in both trees). Under the reference paper's
-low-light case of 2.2 nA it is 11.3 kHz at ff_hot, against the paper's measured 8.6 kHz. The
-model follows the transistors' two-spot error curve within 0.0125 px at every corner, against
-the specification's 0.1 px.
+The bandwidth stretch of 50 kHz is met at every corner (53.4 kHz at ff_hot, 54.1 kHz before the
+buffer), but the aim of 60 kHz at ff_hot is missed. Drawing the core had cost 10 kHz, and the
+DAC's wiring on ndiode costs 4 kHz more, because the summer's diode pole sits near the vC pole
+at ff_hot (`doc/failures/bandwidth-aim-with-every-block-drawn.md`). The buffer puts about
+14 fF on vC, because its input pair's well follows vC. Under the reference paper's low-light
+case of 2.2 nA the bandwidth is 11.1 kHz at ff_hot, against the paper's measured 8.6 kHz. The
+centroid loop's margin fell from 73.2 to 68.0 deg at ff_hot and 100 nA with the buffer on vC.
+The model follows the transistors' two-spot error curve within 0.0125 px at every corner,
+against the specification's 0.1 px.
 
-The pixel enable added four devices to every TIA, so each mismatch sample is a new draw and the
-trim rows moved: the worst residual after trim is 0.034 px (0.023 px before), the held code
-stays within 0.184 px and the untrimmed offset is 0.355 px at three sigma (0.140 and 0.331 px
-before). The dim spot's worst distance from its pixel rose from 0.271 to 0.335 px at ff_hot,
-because ngspice's gmin across the steering pair's junctions puts 3 pA into every dark tail
-(`doc/failures/steering-gmin-into-dark-tails.md`).
+The trim is now searched and read at out. The buffer's devices are new mismatch draws, so
+every sample changed: the worst residual after trim is 0.022 px, the held code stays within
+0.185 px, and the untrimmed offset at out is 0.343 px at three sigma (mean 0.109 px, sigma
+0.078 px), against 0.265 px at vC on the same samples (mean 0.087 px, sigma 0.059 px). The
+buffer's own offset is about 0.76 mV sigma on these samples.
 
 Two stretch rows state the channel's weaknesses plainly. Two spots far apart (70 nA on pixel 2,
 10 to 90 nA on pixel 15) read within 0.37 px of their weighted mean, under 0.5 px, and the
 window mode is the product's answer to a stray spot. A spot on pixels 8 and 9 read at the held
-code is off by up to 0.393 px at three sigma at ff_hot, which misses the row's 0.3 px, because
+code is off by up to 0.475 px at three sigma at ff_hot, which misses the row's 0.3 px, because
 the uniform trim nulls the mean offset of all sixteen pairs while a spot sees only the pairs
 under it. That row stands in `signoff/pending`.
 
@@ -125,16 +132,19 @@ Every planted fault is caught in the same run:
 | TIA load drawn W/L 1/8 (layout and schematic) | `signoff/icentra.toml` | `tia_phase_margin`, 2.8 deg at ss_cold and 1 nA |
 | M6 drawn as three units (layout and schematic) | `signoff/icentra.toml` | `model_copy_ratio`, 3.002 at ff_hot |
 | the window's last pixel compared exclusively in `rtl/window.sv` | `signoff/icentra.toml` | `window_tb_failures`, 1401 |
+| two M1 fingers of the buffer's pair drained on drv in its layout | `signoff/buffer.toml` | LVS, four low-Vt pfets against three |
 | two M6 drains on vdd in the TIA's layout | `signoff/tia.toml` | LVS, nine pfets against eight |
 | one bit-3 unit of the DAC drawn on bit 4 | `signoff/trim_dac.toml` | LVS, bit 3 and bit 4 one unit off |
 | tail reference drawn at the TIA tail's size | `signoff/bias.toml` | `tail_current`, 0.98 uA at ss_cold |
 | one summer output finger on ndiode | `signoff/core.toml` | LVS |
 
-The scan's best-fit slope is 0.985 at every corner (read position 1.11 px at pixel 1 and
+The scan's best-fit slope at vC is 0.985 at every corner (read position 1.11 px at pixel 1 and
 15.88 px at pixel 16 at tt, scan bench of the same run). Most of this gain error comes from the
 summer's ratio, which follows vC through its output device's drain voltage (fitted 0.975 at
 0.25 V and 0.994 at 0.475 V at tt, a scratch look at the model bench's summer sweep). The
-linearity rows judge the deviation from the best-fit line, and no row holds the gain.
+buffer adds its own, a gain of 0.984 at tt, 0.986 at ss_cold and 0.970 at ff_hot from vC to out
+(model bench of the same run). The linearity rows judge the deviation from the best-fit line,
+and no row holds the gain.
 
 As a cross-check of `tia_loop`, the closed-loop step of one TIA from 90 nA to 100 nA at tt with
 m = 4 (`make tia_step`, signoff sim on the schematic, run before the dark clamp was added) has no
@@ -287,7 +297,22 @@ The microcontroller reads a channel by driving the other channel's oe low and th
 waiting 2 us, and sampling out for 2 us with its 5 pF capacitor through 1 kohm. Two channels
 must never be enabled at once.
 
-READOUT_FIGURES
+| Figure, from the run above | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| readout_sample: ten conversions at 100 kS/s, 2 us samples, capacitor precharged to 0 V and vdd in turn, spots on pixels 3 and 12, worst sample against the line before the first (limit 0.05 px) | 0.0149 px | 0.0113 px | 0.0201 px |
+| shortest sample that holds the same 0.05 px (goal 1 us) | 0.58 us | 0.61 us | 0.60 us |
+| readout_switch: two channels on one line, spots on pixels 3 and 14 at 10 and 1 nA, line and each vC 2 us after oe moves either way (limit 0.05 px) | 0.0052 px | 0.0043 px | 0.0062 px |
+| peak of the newly enabled channel's vC in the switch, back within the band in under 1 us | 1.32 px | 1.20 px | 1.41 px |
+| buffer_settle: the buffer alone, kick from 0 V and vdd at inputs of 0.25 and 0.475 V, settled within 0.75 mV (limit 2 us) | 0.69 us | 0.71 us | 0.75 us |
+| noise at out, 1 Hz to 1 MHz, spot on pixels 8 and 9 at 10 nA | 0.0086 px rms | 0.0083 px rms | 0.0091 px rms |
+| supply to out at 1 kHz and at 100 kHz, uniform 10 nA | 0.0064 and 0.46 px/V | 0.0074 and 0.49 px/V | 0.0085 and 0.50 px/V |
+
+The enabled channel's vC jumps by 1.2 to 1.4 px for some tens of nanoseconds when the line's
+charge reaches drv, and is back within the band in under 1 us, so the row reads the settled
+line and vC at 2 us. Between the sampling kicks, the 5 pF that comes back from vdd sets the
+sample time, and a least-size pass device left 1.005 us at ss_cold
+(`doc/failures/buffer-pass-device-sample-time.md`). The buffer's drawn cell is 54.7 um by
+71.4 um, and `signoff/buffer.toml` holds it alone with its row and a planted layout fault.
 
 ## Model
 
@@ -311,6 +336,11 @@ it:
   current, and its diode pole with ndiode driven by a current;
 - the capacitance at vc with one pair lit, the ladder's resistance, the DAC unit from the DAC
   cell, and the copy ratio and pole from one TIA with its bias.
+- the output buffer from its own cell with its bias branch: offset, gain and a second-order
+  term, output resistance, the pass device's resistance, the pole with the line's 10 pF and the
+  slew rate. In the model, out follows vC through a current-limited stage on drv and the pass
+  switch under oe (0.15 to 0.62 mV of offset, 5.9 to 6.1 kohm and 1.2 to 1.8 kohm, a pole near
+  2.5 MHz and 2.1 to 2.2 V/us over the corners of the run above).
 
 It then runs the two-spot bench on the compiled model and on the transistors and prints the
 largest gap between the two error curves (`model_agreement`). Project rows hold the model's
@@ -320,8 +350,10 @@ bench's TIA fit alone, so that the row and its fault need no whole fit), the sum
 within 5 % of 1, and the
 model's worst two-spot error over separations up to 8 px and ratios from 1/9 to 9 at most
 0.5 px. `make records` runs the longer records on the model (`doc/records/`), with transistor
-points beside them: two spots at every separation and ratio, every trim code, bandwidth against
-light, and the window's rejection of a 90 nA stray spot at every pixel outside windows of 3 to
+points beside them: two spots at every separation and ratio (on transistors at tt for chosen
+cases, and at ss_cold, the two-spot row's worst corner, for every separation from 1 to 15 px
+with the window off, where the transistors read 0.526 px at 13 px and 0.841 px at 15 px),
+every trim code read at out, bandwidth against light, and the window's rejection of a 90 nA stray spot at every pixel outside windows of 3 to
 11 pixels. With the pairs fitted over 15 px either side of their tap, the model follows the transistor points
 within 0.016 px at every separation from 1 to 15 px at tt (0.0155 px at 15 px, where the old fit
 over 8 px overstated the error by up to 0.107 px). Its bandwidth reads up to 9 % above the
@@ -375,15 +407,17 @@ figures are from the clean-clone CI run above, and every configuration ends SIGN
 | Block | Configuration | Row | Worst | Area |
 |---|---|---|---|---|
 | TIA | `signoff/tia.toml` | loop phase margin, 1 to 100 nA (the specification's limit, 45 deg) | 81.3 deg at ss_cold, 1 nA | 975 um2 |
-| bias | `signoff/bias.toml` | tail current given to a TIA, 1.6 to 2.6 uA | 2.11 to 2.19 uA | 762 um2 |
+| bias | `signoff/bias.toml` | tail current given to a TIA, 1.6 to 2.6 uA | 2.11 to 2.19 uA | 876 um2 |
+| buffer | `signoff/buffer.toml` | line settled within 0.75 mV after a sampling kick from 0 V and vdd, at most 2 us | 0.75 us at ff_hot | 3,901 um2 |
 | DAC | `signoff/trim_dac.toml` | every code step within 0.5 LSB of one diode-side unit | 0.011 LSB at ss_cold | 6,041 um2 |
 | core | `signoff/core.toml` | straddle on the core alone (the specification's limit, 0.3 px) | 0.0062 px at ff_hot | 14,349 um2 |
-| channel | `signoff/channel.toml` | one 10 nA spot across the sixteen pixels on the whole extraction (0.3 px) | 0.0119 px at ff_hot | 50,712 um2 |
+| channel | `signoff/channel.toml` | one 10 nA spot across the sixteen pixels on the whole extraction (0.3 px) | 0.0119 px at ff_hot | 60,213 um2 |
 
 The top level's own wiring loads the models configuration's decks through
 `benches/centroid_wires.spice`, which `make wires` writes from the extraction of the drawn
-channel less each block's own extraction. It adds 4.6 fF to ndiode, 13 fF to vc and under
-1 fF to each tail and bias line. The committed file comes from `make wires` in the working tree
+channel less each block's own extraction. It adds 15.5 fF to ndiode and 23.7 fF to vc, which
+now run to the DAC across the buffer, 12.1 fF to nbias, 3.4 to 4.5 fF to pbuf, ncas and vref,
+whose tracks run under the vss strap, and under 1 fF to each tail. The committed file comes from `make wires` in the working tree
 before the CI run above, with every block as drawn there.
 
 ## Use

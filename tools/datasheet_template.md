@@ -262,9 +262,10 @@ buffer's pole and slew rate are those with the line's 10 pF on out.
 
 The channel is one macro. The sixteen pairs lie in pixel order over the ladder, with the
 summer at the right end, and each TIA sits over its pair at the same 33.16 um pitch, its tail
-dropping straight down on metal3. The bias and the DAC sit at the summer's end. Every pin is
-labelled on metal at the macro's edge, and `make layout` writes a LEF abstract of the macro
-beside its GDS.
+dropping straight down on metal3. The bias, the output buffer and the DAC sit at the summer's
+end. Every signal pin is labelled on metal at the macro's edge, vdd and vss are 2.4 um metal4
+straps along the whole macro, and `make layout` writes a LEF abstract of the macro beside its
+GDS, with every pin's direction and use.
 
 ![Layout](plots/channel_layout.png)
 
