@@ -171,9 +171,6 @@ def bench_figures(folder: Path, bench: str) -> list[tuple[str, float]]:
             (f"final{suffix}_px", response.final_px),
         ]
 
-    for name, value in figures:
-        if not math.isfinite(value):
-            raise WaveError(f"{name} is not a finite number")
     return figures
 
 

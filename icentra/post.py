@@ -155,6 +155,11 @@ def run_post(module: str, benches, figures_of, errors, argv: list[str] | None = 
         return 1
 
     for name, value in figures:
+        if not math.isfinite(value):
+            print(f"{module} {bench}: {name} is not a finite number", file=sys.stderr)
+            return 1
+
+    for name, value in figures:
         print(f"{name} = {value:.6f}")
     return 0
 

@@ -321,11 +321,7 @@ BENCHES = {
 
 
 def bench_figures(folder: Path, bench: str) -> list[tuple[str, float]]:
-    figures = BENCHES[bench](folder)
-    for name, value in figures:
-        if not math.isfinite(value):
-            raise TraceError(f"{name} is not a finite number")
-    return figures
+    return BENCHES[bench](folder)
 
 
 def main(argv: list[str] | None = None) -> int:

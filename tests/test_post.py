@@ -4,6 +4,8 @@ import pytest
 
 from conftest import CASES, parse_figures, run_module
 
+from icentra import post
+
 
 def run_post(tmp_path, bench, case):
     if case is not None:
@@ -66,3 +68,16 @@ def test_unknown_bench_fails(tmp_path):
     result = run_post(tmp_path, "sweep", "run_scan.txt")
     assert result.returncode != 0
     assert "usage" in result.stderr
+
+
+def test_non_finite_figure_fails_without_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    def figures(folder, bench):
+        return [("good_px", 0.1), ("bad_px", float("nan"))]
+
+    status = post.run_post("icentra.test", {"case": None}, figures, (post.RunLogError,), ["case"])
+    captured = capsys.readouterr()
+    assert status == 1
+    assert "bad_px is not a finite number" in captured.err
+    assert "good_px" not in captured.out
