@@ -456,7 +456,7 @@ def dac_unit_fit(folder: Path):
     return fit_dac_unit(i3[keep], unit[keep])
 
 
-def buffer_figures(folder: Path, prefix: str) -> dict:
+def buffer_fit(folder: Path, prefix: str = "buffer"):
     start, stop, step = BUFFER_SWEEP_V
     transfer = read_table(folder / f"{prefix}_dc.txt", 2, _sweep_points(start, stop, step))
     load = read_table(folder / f"{prefix}_load.txt", 2, _sweep_points(*BUFFER_LOAD_A))
@@ -469,15 +469,9 @@ def buffer_figures(folder: Path, prefix: str) -> dict:
     middle = grid[:-1] + BUFFER_GRID_S / 2
     rising = (middle > BUFFER_RISE_S) & (middle < BUFFER_FALL_S)
     falling = middle > BUFFER_FALL_S
-    return {"vin": transfer[:, 3], "vout": transfer[:, 1], "load_a": load[:, 0], "load_v": load[:, 1], "load_drive_v": load[:, 3],
-            "frequency": response[:, 0], "magnitude": response[:, 1],
-            "rise": float(rate[rising].max()), "fall": float(rate[falling].min())}
-
-
-def buffer_fit(folder: Path, prefix: str = "buffer"):
-    found = buffer_figures(folder, prefix)
-    return fit_buffer(found["vin"], found["vout"], TAP_MID_V, found["load_a"], found["load_v"], found["load_drive_v"],
-                      found["frequency"], found["magnitude"], VB_LAST_V - VB_FIRST_V, found["rise"], found["fall"])
+    return fit_buffer(transfer[:, 3], transfer[:, 1], TAP_MID_V, load[:, 0], load[:, 1], load[:, 3],
+                      response[:, 0], response[:, 1], VB_LAST_V - VB_FIRST_V,
+                      float(rate[rising].max()), float(rate[falling].min()))
 
 
 # FIGURES
