@@ -89,6 +89,7 @@ def test_figures_in_the_text(tmp_path, run_folder, records):
     assert "0.370 px at worst (ff_hot)" in text
     assert "-0.0137 px (sample 2)" in text
     assert "by at most 0.0002 px\nwith the window on, and by up to 5.10 px with it off" in text
+    assert "the buffer's gain of 0.985 from vC to out" in text
 
 
 def test_readout_and_separations_in_the_text(tmp_path, run_folder, records):

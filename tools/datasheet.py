@@ -374,6 +374,8 @@ def write(args) -> str:
     logs = {"model": "command.log", "large_step": "post.log", "spot_hop": "post.log", "enable_step": "post.log"}
     fields.update({bench: Figures(lambda name, path=f"spec/{bench}/{{}}/{log}": [
         printed(run.folder / path.format(corner), name) for corner in CORNERS]) for bench, log in logs.items()})
+    gains = [format(gain, ".3f") for gain in sorted(fields["model"].buffer_gain.values)]
+    fields["gain"] = gains[0] if gains[0] == gains[-1] else f"{gains[0]} to {gains[-1]}"
     return (ROOT / "tools/datasheet_template.md").read_text().format(**fields)
 
 

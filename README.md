@@ -31,7 +31,10 @@ Mon Dec 21 2026, exit 0), which runs `signoff run` on every configuration in `si
 corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C) and ff_hot (ff, 1.89 V, 70 C). Every block
 (bias, the sixteen TIAs, the core, the DAC and the output buffer) is simulated from its drawn
 layout, extracted by Magic with capacitance, and the top level's own wire loads come from the
-extraction of the whole drawn channel. Trim rows use 20 fixed-seed mismatch samples. All seven
+extraction of the whole drawn channel. Trim rows, the centred spot among them, use 20 fixed-seed
+mismatch samples. The other rows are taken without mismatch. With mismatch a lone spot reads
+further from its pixel, and a 1 nA spot fails the dim-spot row's 0.5 px on most samples at
+ff_hot even after trim, for the reason given below for the centred spot. All seven
 configurations end SIGNOFF PASS. The run took 25 min 54 s on 8 cores (`make test` 1,550 s). The
 table is signoff's own `spec/table.md` of `signoff/icentra.toml` from that run. The window
 register's rows are at no corner and stand at tt. `doc/datasheet.md` and `doc/records` were
@@ -169,10 +172,13 @@ the direction and use below.
 | vdd | INOUT | POWER | 1.71 V to 1.89 V, a 2.4 um metal4 strap along the macro |
 | vss | INOUT | GROUND | 0 V, a 2.4 um metal4 strap along the macro |
 
-The position is 1 + 15·(V − vb_first)/(vb_last − vb_first) pixels, read at out. vc has an
-output resistance of tens of megohms under a dim spot (23.5 Mohm under one 1 nA spot at ff_hot,
-`vc_load`), so it is a test pin: any load on it must draw at most 10 pA, which moves a 1 nA spot
-by at most 0.05 px (`vc_load_shift`).
+The position is 1 + 15·(V − vb_first)/(vb_last − vb_first) pixels, read at out. The trim rows,
+the untrimmed offset at vc aside, are read at out, as are the noise, supply-rejection and
+readout rows. The other position rows and the bandwidth rows are taken at vC, and at out the
+buffer's gain of 0.970 to 0.986 from vC to out (model bench of the run above) and its offset add
+to their errors. vc has an output resistance of tens of megohms under a dim spot (23.5 Mohm
+under one 1 nA spot at ff_hot, `vc_load`), so it is a test pin: any load on it must draw at most
+10 pA, which moves a 1 nA spot by at most 0.05 px (`vc_load_shift`).
 
 ## Operation
 

@@ -47,7 +47,13 @@ no longer moves the reading.
 
 ## Specification
 
-The table is signoff's own. Trim rows use 20 fixed-seed mismatch samples.
+The table is signoff's own. The trim rows, the untrimmed offset at vc aside, are read at out,
+as are the noise, supply-rejection and readout rows. The other position rows and the bandwidth
+rows are taken at vC, and at out the buffer's gain of 0.970 to 0.986 from vC to out and its offset
+add to their errors. Trim rows, the centred spot among them, use 20 fixed-seed mismatch
+samples. The other rows are taken without mismatch. With mismatch a lone spot reads further
+from its pixel, and a 1 nA spot fails the dim-spot row's 0.5 px on most samples at ff_hot even
+after trim, for the reason given under Trim.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
